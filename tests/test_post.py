@@ -1,0 +1,152 @@
+# Bench figure tests on written run folders
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import post  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def write(folder, name, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[key] for key in names])
+    lines = [" ".join(f"{name:<16}" for name in names)]
+    lines += [" ".join(f"{value: .8e}" for value in row) for row in rows]
+    (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def figures(capsys):
+    values = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return values
+
+
+def settle_run(final):
+    time = np.linspace(0, 2e-3, 401)
+    return {"time": time, "ref": np.full(401, final)}
+
+
+def step_response(time, start, initial, final, settle):
+    tau = settle / math.log(abs(initial - final) / (1e-3 * abs(final)))
+    return np.where(time < start, initial, final + (initial - final) * np.exp(-(time - start) / tau))
+
+
+# Range step
+
+AMBIENT, COOLED = 1.2200, 1.2060
+
+
+def range_folder(folder, cooled_settle, ambient_settle, cool_edges=(150e-6, 300e-6)):
+    write(folder, "range_ambient_final.txt", settle_run(AMBIENT))
+    write(folder, "range_cooled_final.txt", settle_run(COOLED))
+    time = np.linspace(0, 450e-6, 45001)
+    rise, fall = cool_edges
+    ref = np.where(time < fall, step_response(time, rise, AMBIENT, COOLED, cooled_settle),
+                   step_response(time, fall, COOLED, AMBIENT, ambient_settle))
+    cool = np.where((time > rise) & (time <= fall), 1.8, 0.0)
+    write(folder, "range_step.txt", {"time": time, "ref": ref, "cool": cool})
+
+
+@pytest.mark.parametrize("cooled_settle, ambient_settle", [(12e-6, 30e-6), (30e-6, 12e-6)])
+def test_range_step_reports_worse_direction(tmp_path, capsys, cooled_settle, ambient_settle):
+    range_folder(tmp_path, cooled_settle, ambient_settle)
+    post.range_step(tmp_path)
+    values = figures(capsys)
+    assert values["settle_us"] == pytest.approx(30.0, abs=0.1)
+    assert values["settle_cooled_us"] == pytest.approx(cooled_settle * 1e6, abs=0.1)
+    assert values["settle_ambient_us"] == pytest.approx(ambient_settle * 1e6, abs=0.1)
+    assert values["step_mv"] == pytest.approx(-14.0, abs=1e-3)
+
+
+def test_range_step_without_edges_fails(tmp_path):
+    range_folder(tmp_path, 12e-6, 12e-6, cool_edges=(500e-6, 600e-6))
+    with pytest.raises(MeasureError, match="found 0 edges"):
+        post.range_step(tmp_path)
+
+
+def test_range_step_with_missing_run_fails(tmp_path):
+    range_folder(tmp_path, 12e-6, 12e-6)
+    (tmp_path / "range_cooled_final.txt").unlink()
+    with pytest.raises(MeasureError, match="range_cooled_final.txt: file missing"):
+        post.range_step(tmp_path)
+
+
+# Start-up
+
+NREF = post.NREF
+INJECT = post.INJECT
+
+
+def startup_folder(folder, settle, bias=0.5e-6, inject=0.2e-9, final=1.22):
+    run = settle_run(final)
+    run[NREF] = np.full(401, bias)
+    run[INJECT + "[id]"] = np.full(401, 0.1 * inject)
+    run[INJECT + "[ibd]"] = np.full(401, -0.8 * inject)
+    run[INJECT + "[igidl]"] = np.full(401, 0.1 * inject)
+    write(folder, "startup_final.txt", run)
+    time = np.linspace(0, 200e-6, 20001)
+    ref = step_response(time, 0.0, 0.0, final, settle) if settle else np.zeros(20001)
+    current = np.full(20001, bias if settle else 1e-12)
+    write(folder, "startup.txt", {"time": time, "ref": ref, NREF: current})
+
+
+def test_startup_figures(tmp_path, capsys):
+    startup_folder(tmp_path, 24e-6)
+    post.startup(tmp_path)
+    values = figures(capsys)
+    assert values["started"] == 1
+    assert values["settle_us"] == pytest.approx(24.0, abs=0.1)
+    assert values["residual_pct"] == pytest.approx(0.04, rel=1e-3)
+
+
+def test_startup_dead_bias_reads_zero_and_fails(tmp_path, capsys):
+    startup_folder(tmp_path, 0.0, bias=1e-12, final=0.4)
+    with pytest.raises(MeasureError, match="no start-up"):
+        post.startup(tmp_path)
+    assert figures(capsys)["started"] == 0
+
+
+def test_startup_still_drifting_fails(tmp_path):
+    startup_folder(tmp_path, 24e-6)
+    run = settle_run(1.22)
+    run["ref"] = run["ref"] + 1e-3 * run["time"] / 2e-3
+    run[NREF] = np.full(401, 0.5e-6)
+    for part in ("id", "ibd", "igidl"):
+        run[f"{INJECT}[{part}]"] = np.full(401, 0.0)
+    write(tmp_path, "startup_final.txt", run)
+    with pytest.raises(MeasureError, match="still moves"):
+        post.startup(tmp_path)
+
+
+# Supply rejection and operating-point check
+
+def psrr_folder(folder, op_ref=1.22):
+    write(folder, "psrr_settle.txt", settle_run(1.22))
+    (folder / "psrr_op.txt").write_text(f"op_ref = {op_ref:.6e}\n")
+    frequency = np.logspace(1, 5, 81)
+    gain = 10 ** (-46 / 20) * (1 + 1j * frequency / 100e3)
+    lines = ["frequency        ref              ref"]
+    lines += [f"{f: .8e} {g.real: .8e} {g.imag: .8e}" for f, g in zip(frequency, gain)]
+    (folder / "psrr.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_psrr_at_1_khz(tmp_path, capsys):
+    psrr_folder(tmp_path)
+    post.psrr(tmp_path)
+    assert figures(capsys)["psrr_1k_db"] == pytest.approx(46.0, abs=0.01)
+
+
+def test_psrr_with_wrong_operating_point_fails(tmp_path):
+    psrr_folder(tmp_path, op_ref=1.2205)
+    with pytest.raises(MeasureError, match="differs from the settled transient by 0.500 mV"):
+        post.psrr(tmp_path)
