@@ -3,27 +3,30 @@
 CONFIG ?= signoff/logbir.toml
 BENCH ?= op
 CORNER ?= tt
-PYTHON ?= python3
+VENV := build/venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all test signoff sim crossings clean
+.PHONY: all test signoff sim clean
 
 all: signoff
 
+# Build the Python environment
+$(VENV)/stamp: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
 # Run the measurement tests
-test:
-	$(PYTHON) -m pytest -v tests
+test: $(VENV)/stamp
+	python3 -m pytest -v tests
 
 # Run the whole sign-off
-signoff:
+signoff: $(VENV)/stamp
 	signoff run $(CONFIG)
 
 # Run one bench at one corner
-sim:
+sim: $(VENV)/stamp
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
-
-# Run the crossings outside CI
-crossings:
-	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build spec/values.csv

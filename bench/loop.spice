@@ -1,4 +1,5 @@
 * LOGBIR core loop stability by Blackman's relation
+* bench/small_signal.py settles the power-up first and solves this deck's operating point from it.
 .option num_threads=1
 .include spice/logbir.spice
 
@@ -40,12 +41,6 @@ xtrim0_n trim0 trim0_in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as
 save ref
 set wr_singlescale
 set wr_vecnames
-
-* Settle long for the reference value. Gear integration keeps trapezoidal ringing out of the long steps.
-option method=gear
-tran 1u 2m 0 5u
-option method=trap
-wrdata loop_settle.txt ref
 
 * Find the operating point of the small-signal runs
 op

@@ -47,7 +47,7 @@ option method=trap
 wrdata mismatch_final.txt ref @m.xdut.xbias.xnref.msky130_fd_pr__nfet_01v8[id]
 
 * Record the power-up
-tran 0.05u 200u 0 0.1u
+tran 0.05u 500u 0 0.1u
 wrdata mismatch.txt ref @m.xdut.xbias.xnref.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

@@ -36,7 +36,7 @@ xtrim0_n trim0 trim0_in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as
 save ref vsense#branch xdut.xcore.vd1 xdut.xcore.vd2 xdut.xcore.cs34 xdut.xcore.cs12 xdut.xcore.x xdut.xcore.d4 @m.xdut.xcore.xm2.msky130_fd_pr__nfet_05v0_nvt[vdsat]
 
 * Power up and hold
-tran 0.1u 300u 0 0.5u
+tran 0.5u 1m 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata op.txt ref vsense#branch xdut.xcore.vd1 xdut.xcore.vd2 xdut.xcore.cs34 xdut.xcore.cs12 xdut.xcore.x xdut.xcore.d4 @m.xdut.xcore.xm2.msky130_fd_pr__nfet_05v0_nvt[vdsat]

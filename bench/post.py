@@ -93,7 +93,7 @@ def op(folder):
     columns = ["time", "ref", "vsense#branch"] + [CORE + net for net in ("vd1", "vd2", "cs34", "cs12", "x", "d4")] + [M2_VDSAT]
     data = table(folder, "op.txt", columns)
     time = data["time"]
-    start, stop = 250e-6, 300e-6
+    start, stop = 0.9e-3, 1.0e-3
     try:
         measure.final_value(time, data["ref"], start, REF_DRIFT)
     except MeasureError as error:

@@ -15,9 +15,9 @@ xdut vdd_dut vss ref cool trim4 trim3 trim2 trim1 trim0 logbir
 * 2 pF: (31.47 + 0.15) um squared at 2 fF/um2
 xload ref vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
-* Pin drivers at code 16, kit inverters of standard-cell size. The range steps at 150 us and back at 300 us.
-vcool_in cool_in vss pwl(0 {vdd*(1-before)} 150u {vdd*(1-before)} 150.001u {vdd*(1-after)}
-+ 300u {vdd*(1-after)} 300.001u {vdd*(1-before)})
+* Pin drivers at code 16, kit inverters of standard-cell size. The range steps at 800 us and back at 1000 us, after the bias has settled.
+vcool_in cool_in vss pwl(0 {vdd*(1-before)} 800u {vdd*(1-before)} 800.001u {vdd*(1-after)}
++ 1000u {vdd*(1-after)} 1000.001u {vdd*(1-before)})
 xcool_p cool cool_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcool_n cool cool_in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 vtrim4_in trim4_in vss pwl(0 0 1 0)
@@ -63,7 +63,7 @@ wrdata range_cooled_final.txt ref
 alterparam before=0
 alterparam after=1
 reset
-tran 0.05u 450u 0 0.1u
+tran 0.05u 1.2m 0 0.1u
 wrdata range_step.txt ref cool
 .endc
 .end

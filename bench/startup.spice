@@ -44,7 +44,7 @@ option method=trap
 wrdata startup_final.txt ref @m.xdut.xbias.xnref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstartup.xinject.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstartup.xinject.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xstartup.xinject.msky130_fd_pr__pfet_01v8[igidl]
 
 * Record the power-up
-tran 0.05u 200u 0 0.1u
+tran 0.05u 500u 0 0.1u
 wrdata startup.txt ref @m.xdut.xbias.xnref.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

@@ -1,9 +1,7 @@
 # LOGBIR trim search and trimmed temperature figures
 
 import os
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -11,9 +9,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
+import ngspice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 RANGES = {"cooled": (1, -20.0, -40.0, 0.0), "ambient": (0, 40.0, 0.0, 85.0)}
 HALF_WINDOW = 2.0
 SLOPE_STEP = 0.5
@@ -22,7 +20,8 @@ CHECK_AGREEMENT = 0.1e-3
 SETTLED_FROM = 1.5e-3
 REF_DRIFT = 50e-6
 SPAN_CODES = (0, 1, 2, 4, 8, 16, 31)
-NGSPICE_RUNS = 40
+NGSPICE_RUNS = 50
+SEED_TIME = "600u"
 
 CIRCUIT = """
 * Supply ramp
@@ -45,67 +44,33 @@ x{pin}_n {pin} {pin}_in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as
 
 class Runner:
     def __init__(self):
-        self.folder = Path(environment("SIGNOFF_DIR"))
-        self.header = Path(environment("SIGNOFF_HEADER"))
-        self.netlist = Path(environment("SIGNOFF_NETLIST"))
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise MeasureError(f"{path}: file missing")
-        self.count = 0
+        self.runner = ngspice.Runner(NGSPICE_RUNS)
+        self.folder = self.runner.folder
 
-        # Write the kit's ngspice settings unless the run folder has its own
-        init = self.folder / ".spiceinit"
-        if not init.exists():
-            init.write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-
-    def deck(self, name, params, control):
+    def deck(self, name, params, control, state=None):
         pins = [("cool", "cool")] + [(f"trim{bit}", f"bit{bit}") for bit in range(4, -1, -1)]
         drivers = "".join(DRIVER.format(pin=pin, param=param) for pin, param in pins)
-        lines = [
-            f"* LOGBIR trim {name}",
-            f".include {self.header}",
-            f".include {self.netlist}",
-            f".include {ROOT / 'spice' / 'logbir.spice'}",
-            ".option num_threads=1",
-            ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
-            CIRCUIT.format(drivers=drivers),
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "save ref xdut.xcore.vd2",
-            control,
-            ".endc",
-            ".end",
-        ]
-        return "\n".join(lines) + "\n"
+        circuit = CIRCUIT.format(drivers=drivers)
+        if state:
+            circuit += f"\n.include {state}"
+        return self.runner.deck(f"LOGBIR trim {name}", circuit, params,
+                                "set wr_singlescale\nset wr_vecnames\nsave ref xdut.xcore.vd2\n" + control)
 
-    def run(self, name, params, control):
-        self.count += 1
-        if self.count > NGSPICE_RUNS:
-            raise MeasureError(f"more than {NGSPICE_RUNS} ngspice runs")
-        path = self.folder / f"{name}.sp"
-        path.write_text(self.deck(name, params, control))
-        log = self.folder / f"{name}.log"
-        start = time.monotonic()
-        with open(log, "w") as output:
-            try:
-                result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=output,
-                                        stderr=subprocess.STDOUT)
-            except FileNotFoundError:
-                raise MeasureError("ngspice is not on the PATH") from None
-        if result.returncode != 0:
-            raise MeasureError(f"ngspice failed on {path.name} (exit {result.returncode}), see {log.name}")
-        print(f"ran {path.name} in {time.monotonic() - start:.1f} s", flush=True)
+    def run(self, name, params, control, settle_at=None):
+        # Seed a sweep's first operating point from a power-up settled at its own code and first
+        # temperature, because ngspice's own search falls into the dead state at slow_cold
+        state = None
+        if settle_at is not None:
+            self.runner.run(f"{name}_settle", self.deck(
+                f"{name} settle", params,
+                f"option temp={settle_at:g}\noption method=gear\ntran 1u {SEED_TIME} 0 5u\nwrnodev {name}_state.txt"))
+            state = self.folder / f"{name}_nodeset.spice"
+            state.write_text(ngspice.nodeset(self.folder / f"{name}_state.txt"))
+            state = state.name
+        self.runner.run(name, self.deck(name, params, control, state))
 
     def table(self, name, columns):
         return measure.read_table(self.folder / name, columns)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
 
 
 def code_params(cool, code):
@@ -124,7 +89,8 @@ def search(runner, range_name):
     def difference(code):
         name = f"search_{range_name}_{code}"
         runner.run(name, code_params(cool, code),
-                   f"{sweep(centre - HALF_WINDOW, centre + HALF_WINDOW, 2 * HALF_WINDOW)}\nwrdata {name}.txt ref")
+                   f"{sweep(centre - HALF_WINDOW, centre + HALF_WINDOW, 2 * HALF_WINDOW)}\nwrdata {name}.txt ref",
+                   settle_at=centre - HALF_WINDOW)
         data = runner.table(f"{name}.txt", ["temp-sweep", "ref"])
         if len(data["ref"]) != 2:
             raise MeasureError(f"{name}.txt: expected 2 points, found {len(data['ref'])}")
@@ -143,17 +109,17 @@ def trimmed(runner, range_name, code):
     # then check the sweep's centre against a settled transient
     cool, centre, low, high = RANGES[range_name]
     name = f"trimmed_{range_name}"
-    control = "\n".join([
-        sweep(low, high, BOX_STEP),
-        f"wrdata {name}_box.txt ref",
-        sweep(centre - HALF_WINDOW, centre + HALF_WINDOW, SLOPE_STEP),
-        f"wrdata {name}_window.txt ref xdut.xcore.vd2",
+    params = code_params(cool, code)
+    runner.run(f"{name}_box", params, f"{sweep(low, high, BOX_STEP)}\nwrdata {name}_box.txt ref", settle_at=low)
+    runner.run(f"{name}_window", params,
+               f"{sweep(centre - HALF_WINDOW, centre + HALF_WINDOW, SLOPE_STEP)}\nwrdata {name}_window.txt ref xdut.xcore.vd2",
+               settle_at=centre - HALF_WINDOW)
+    runner.run(f"{name}_check", params, "\n".join([
         f"option temp={centre:g}",
         "option method=gear",
         "tran 1u 2m 0 5u",
         f"wrdata {name}_check.txt ref xdut.xcore.vd2",
-    ])
-    runner.run(name, code_params(cool, code), control)
+    ]))
     box = runner.table(f"{name}_box.txt", ["temp-sweep", "ref"])
     window = runner.table(f"{name}_window.txt", ["temp-sweep", "ref", "xdut.xcore.vd2"])
     check = runner.table(f"{name}_check.txt", ["time", "ref", "xdut.xcore.vd2"])
@@ -178,12 +144,10 @@ def trimmed(runner, range_name, code):
 def span(runner):
     # Slopes at the ambient centre for the codes that set the span and each bit
     cool, centre, low, high = RANGES["ambient"]
-    lines = []
     for code in SPAN_CODES:
-        lines += [f"alterparam {key}={value}" for key, value in code_params(cool, code).items()]
-        lines += ["reset", sweep(centre - HALF_WINDOW, centre + HALF_WINDOW, HALF_WINDOW),
-                  f"wrdata span_{code}.txt ref xdut.xcore.vd2"]
-    runner.run("span", code_params(cool, 16), "\n".join(lines))
+        runner.run(f"span_{code}", code_params(cool, code),
+                   f"{sweep(centre - HALF_WINDOW, centre + HALF_WINDOW, HALF_WINDOW)}\nwrdata span_{code}.txt ref xdut.xcore.vd2",
+                   settle_at=centre - HALF_WINDOW)
     slopes = {}
     for code in SPAN_CODES:
         data = runner.table(f"span_{code}.txt", ["temp-sweep", "ref", "xdut.xcore.vd2"])

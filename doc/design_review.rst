@@ -35,8 +35,8 @@ figures quoted as fixes come from the runs named in the last column.
      - blocker
      - Trim units on both M3 and M4 move the gain by only about 0.5% in weak
        inversion, far short of the process spread of the slope.
-     - The binary units sit on M3 alone, so the code trims k = W3/W4, a pure
-       gain trim.
+     - The binary units sit on one side of the pair only, so the code trims
+       k = W3/W4, a pure gain trim. They now sit on M4 (row 16).
      - ``trim`` prints ``span_pct``, each bit's step and the codes; project
        rows ``trim_span`` and ``trim_bit*``
    * - 4
@@ -104,8 +104,10 @@ figures quoted as fixes come from the runs named in the last column.
      - ``startup``, ``range_step``; measurement tests
    * - 14
      - blocker
-     - A pfet_01v8 G mirror needs about 1.2 V of Vsg at 1.62 V and -40 C, so
-       ``x`` sits below M2's source and M2 cannot carry its current.
+     - A pfet_01v8 G mirror needs about 1.2 V of Vsg at 1.62 V and -40 C.
+       Simulated at slow_cold, ``x`` sits at 0.40 V, only 0.12 V above M2's
+       source against a Vdsat of 0.30 V, so M2 leaves saturation and Vref
+       falls by 47 mV.
      - The G mirror is pfet_01v8_lvt.
      - ``op`` prints ``x``, ``d4`` and ``vds2_margin`` at slow_cold
    * - 15
@@ -115,3 +117,12 @@ figures quoted as fixes come from the runs named in the last column.
      - Project rows hold the signed range step, the trim span and each bit's
        own step to windows around their designed values.
      - project rows ``range_step_size``, ``trim_span``, ``trim_bit*``
+   * - 16
+     - change
+     - The trim units were moved from M3 to M4 after the review, because unit
+       devices on M3 left the low bits 28% above their binary weight. A set
+       bit now turns its M4 units off. This changes the plan and has not been
+       reviewed yet.
+     - Review pending. Simulated bit steps at slow_cold are 5.1, 10.2, 20.4,
+       41.2 and 84.3 uV/K.
+     - ``trim`` prints each bit's step; project rows ``trim_bit*``

@@ -2,104 +2,201 @@
 
 .subckt logbir_bias vdd vss pbias nbias kick
 
-* pbias diode, carries the loop current of the wide pair
-xpref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* copy into the pair diode
-* 2 series by 2 parallel units: same W/L as xpref, four times its area for matching
-xpair_source_a1 pair_feed pbias pair_source_a vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpair_source_a2 pair_source_a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpair_source_b1 pair_feed pbias pair_source_b vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpair_source_b2 pair_source_b pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpair_cascode kick cascode_bias pair_feed vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-
-* copy into the triode gate diode
-xgate_source_a1 gate_feed pbias gate_source_a vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgate_source_a2 gate_source_a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgate_source_b1 gate_feed pbias gate_source_b vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgate_source_b2 gate_source_b pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgate_cascode triode_gate cascode_bias gate_feed vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-
-* copy into nbias
-* one unit like xpref, so nbias carries the same current as pbias
-xref_source ref_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref_cascode nbias cascode_bias ref_feed vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-
-* bias the pmos cascodes
-* long diode: holds the copies about 0.3 V from vdd at slow_cold
-xcascode_diode cascode_bias cascode_bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* half a pair diode: 0.25 uA, and its gate on kick opens the cascodes during start-up
-xcascode_sink cascode_bias kick vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
-
 * weak-inversion pair
-* W/L 5 at 0.5 uA, near weak inversion, so the pair holds degenerate near UT ln 16
-xpair_diode kick kick vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
-* 16 units of the pair diode
-xpair_wide1 wide_drain kick degenerate vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xpair_wide2 wide_drain kick degenerate vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xpair_wide3 wide_drain kick degenerate vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xpair_wide4 wide_drain kick degenerate vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xpair_wide5 wide_drain kick degenerate vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xpair_wide6 wide_drain kick degenerate vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xpair_wide7 wide_drain kick degenerate vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xpair_wide8 wide_drain kick degenerate vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xpair_wide9 wide_drain kick degenerate vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xpair_wide10 wide_drain kick degenerate vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xpair_wide11 wide_drain kick degenerate vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xpair_wide12 wide_drain kick degenerate vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xpair_wide13 wide_drain kick degenerate vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xpair_wide14 wide_drain kick degenerate vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xpair_wide15 wide_drain kick degenerate vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xpair_wide16 wide_drain kick degenerate vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* W/L 5 at I_B keeps the pair near weak inversion, where its offset stays small
+xpair_diode_1 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_diode_2 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_diode_3 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_diode_4 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 32 units, ratio 8: degenerate sits about 0.1 V below vdd
+* Bodies on degenerate, so the ratio sets the voltage without body effect.
+xpair_wide_1 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_2 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_3 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_4 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_5 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_6 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_7 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_8 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_9 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_10 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_11 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_12 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_13 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_14 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_15 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_16 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_17 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_18 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_19 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_20 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_21 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_22 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_23 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_24 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_25 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_26 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_27 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_28 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_29 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_30 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_31 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_32 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* cascode the wide pair
-* nfet_01v8_lvt, gate on the pair gate: xpref leaves 0.33 V at slow_cold, and only the
-* lower threshold keeps 0.1 V across the wide pair and 0.15 V across this device there.
-* It shares the pair gate so that the start-up current into kick opens it.
-xpair_cascode_a pbias kick wide_drain vss sky130_fd_pr__nfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=201 ps=201
-xpair_cascode_b pbias kick wide_drain vss sky130_fd_pr__nfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=201 ps=201
-xpair_cascode_c pbias kick wide_drain vss sky130_fd_pr__nfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=201 ps=201
-xpair_cascode_d pbias kick wide_drain vss sky130_fd_pr__nfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=201 ps=201
-
-* hold degenerate down during start-up
-* Without this device the start-up current into kick can leave degenerate floating high
-* with the triode device off, a second stable state. 5% of the pair diode W/L, so it takes
-* about 5% of I_B in operation, with 64 um2 to keep its mismatch small.
-xdegenerate_sink degenerate kick vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode the pair
+* n-wells on the sources, like every pfet cascode here
+* Both pair drains sit at the same potential, so drain-induced barrier lowering cancels and
+* the supply moves both sides alike.
+xdiode_cascode pair_gate cascode_bias diode_drain diode_drain sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xwide_cascode kick cascode_bias wide_drain wide_drain sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * triode device in place of the resistor
-* 2 series by 2 parallel, W/L 0.086: sets I_B = 0.5 uA at tt
-xtriode_a1 degenerate triode_gate triode_a vss sky130_fd_pr__nfet_01v8 w=1.72 l=20 ad=0.499 as=0.499 pd=4.02 ps=4.02
-xtriode_a2 triode_a triode_gate vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=20 ad=0.499 as=0.499 pd=4.02 ps=4.02
-xtriode_b1 degenerate triode_gate triode_b vss sky130_fd_pr__nfet_01v8 w=1.72 l=20 ad=0.499 as=0.499 pd=4.02 ps=4.02
-xtriode_b2 triode_b triode_gate vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=20 ad=0.499 as=0.499 pd=4.02 ps=4.02
+* L10 against L20 in the gate diode: the threshold difference sets the temperature law
+* W3.66 sets I_B to 0.5 uA at tt with the gate diode cascoded as below
+xtriode_1 degenerate triode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.66 l=10 ad=1.0614 as=1.0614 pd=7.9 ps=7.9
+xtriode_2 degenerate triode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.66 l=10 ad=1.0614 as=1.0614 pd=7.9 ps=7.9
+xtriode_3 degenerate triode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.66 l=10 ad=1.0614 as=1.0614 pd=7.9 ps=7.9
+xtriode_4 degenerate triode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.66 l=10 ad=1.0614 as=1.0614 pd=7.9 ps=7.9
 
-* triode gate diode
-* 2 series by 2 parallel, W/L 0.05: strong inversion, so the triode overdrive goes as sqrt(I_B)
-xgate_diode_a1 triode_gate triode_gate gate_diode_a vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgate_diode_a2 gate_diode_a triode_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgate_diode_b1 triode_gate triode_gate gate_diode_b vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgate_diode_b2 gate_diode_b triode_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate diode on degenerate
+* Sourced at degenerate, so the triode overdrive carries the pair voltage on top of the
+* diode's own, and the loop amplifies offsets and supply steps less.
+xgate_diode_1 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgate_diode_2 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgate_diode_3 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgate_diode_4 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgate_diode_5 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgate_diode_6 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgate_diode_7 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgate_diode_8 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cascode like the xnref feed, so both see the same drain voltage
+xgate_cascode triode_gate cascode_bias gate_drain gate_drain sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* nbias diode
-xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* loop mirror
+* 2 strings of 8 W8 L20 units per branch: W/L 0.1 and 2560 um2 for low offset and flicker noise
+xmirror_diode_1_1 kick kick mirror_diode_1_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode_1_2 mirror_diode_1_1 kick mirror_diode_1_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode_1_3 mirror_diode_1_2 kick mirror_diode_1_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode_1_4 mirror_diode_1_3 kick mirror_diode_1_4 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode_1_5 mirror_diode_1_4 kick mirror_diode_1_5 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode_1_6 mirror_diode_1_5 kick mirror_diode_1_6 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode_1_7 mirror_diode_1_6 kick mirror_diode_1_7 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode_1_8 mirror_diode_1_7 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode_2_1 kick kick mirror_diode_2_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode_2_2 mirror_diode_2_1 kick mirror_diode_2_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode_2_3 mirror_diode_2_2 kick mirror_diode_2_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode_2_4 mirror_diode_2_3 kick mirror_diode_2_4 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode_2_5 mirror_diode_2_4 kick mirror_diode_2_5 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode_2_6 mirror_diode_2_5 kick mirror_diode_2_6 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode_2_7 mirror_diode_2_6 kick mirror_diode_2_7 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode_2_8 mirror_diode_2_7 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* cancel the supply feed-through
-* The overlap capacitance of the pair cascode carries the supply swing of pbias into kick,
-* and the loop amplifies it above a few hundred Hz. This capacitor puts the same swing on
-* degenerate, where it moves the current the other way. 16 x 16 um is about 0.5 pF.
-xcancel vdd degenerate sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* copy into the pair diode
+xpair_source_1_1 pair_feed kick pair_source_1_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_1_2 pair_source_1_1 kick pair_source_1_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_1_3 pair_source_1_2 kick pair_source_1_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_1_4 pair_source_1_3 kick pair_source_1_4 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_1_5 pair_source_1_4 kick pair_source_1_5 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_1_6 pair_source_1_5 kick pair_source_1_6 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_1_7 pair_source_1_6 kick pair_source_1_7 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_1_8 pair_source_1_7 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_2_1 pair_feed kick pair_source_2_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_2_2 pair_source_2_1 kick pair_source_2_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_2_3 pair_source_2_2 kick pair_source_2_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_2_4 pair_source_2_3 kick pair_source_2_4 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_2_5 pair_source_2_4 kick pair_source_2_5 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_2_6 pair_source_2_5 kick pair_source_2_6 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_2_7 pair_source_2_6 kick pair_source_2_7 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_2_8 pair_source_2_7 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* nfet_01v8_lvt: its gate is on kick, and only the lower threshold leaves the copy
+* about 0.2 V of drain voltage at slow_cold.
+xpair_cascode pair_gate kick pair_feed vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* copy into the gate diode
+xgate_source_1_1 gate_feed kick gate_source_1_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_1_2 gate_source_1_1 kick gate_source_1_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_1_3 gate_source_1_2 kick gate_source_1_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_1_4 gate_source_1_3 kick gate_source_1_4 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_1_5 gate_source_1_4 kick gate_source_1_5 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_1_6 gate_source_1_5 kick gate_source_1_6 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_1_7 gate_source_1_6 kick gate_source_1_7 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_1_8 gate_source_1_7 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_2_1 gate_feed kick gate_source_2_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_2_2 gate_source_2_1 kick gate_source_2_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_2_3 gate_source_2_2 kick gate_source_2_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_2_4 gate_source_2_3 kick gate_source_2_4 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_2_5 gate_source_2_4 kick gate_source_2_5 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_2_6 gate_source_2_5 kick gate_source_2_6 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_2_7 gate_source_2_6 kick gate_source_2_7 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_2_8 gate_source_2_7 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* nfet_01v8_lvt for the same headroom reason as xpair_cascode
+xgate_source_cascode triode_gate kick gate_feed vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* copy into pbias
+xpref_source_1_1 pref_feed kick pref_source_1_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_1_2 pref_source_1_1 kick pref_source_1_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_1_3 pref_source_1_2 kick pref_source_1_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_1_4 pref_source_1_3 kick pref_source_1_4 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_1_5 pref_source_1_4 kick pref_source_1_5 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_1_6 pref_source_1_5 kick pref_source_1_6 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_1_7 pref_source_1_6 kick pref_source_1_7 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_1_8 pref_source_1_7 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_2_1 pref_feed kick pref_source_2_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_2_2 pref_source_2_1 kick pref_source_2_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_2_3 pref_source_2_2 kick pref_source_2_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_2_4 pref_source_2_3 kick pref_source_2_4 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_2_5 pref_source_2_4 kick pref_source_2_5 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_2_6 pref_source_2_5 kick pref_source_2_6 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_2_7 pref_source_2_6 kick pref_source_2_7 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_2_8 pref_source_2_7 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* nfet_01v8_lvt for the same headroom reason as xpair_cascode
+xpref_cascode pbias kick pref_feed vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* copy into nbias
+* 9 units against 8 in the gate diode: xnref W4 L16 runs at 1.125 times the current of a
+* W2 L8 unit at the same gate voltage, so the core's W2 L8 units carry I_B.
+xnref_source_1 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnref_source_2 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnref_source_3 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnref_source_4 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnref_source_5 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnref_source_6 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnref_source_7 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnref_source_8 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnref_source_9 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnref_cascode nbias cascode_bias nref_feed nref_feed sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W4 L16: four times the area of W2 L8 for lower offset and flicker noise
+xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bias the pfet cascodes
+* The cascodes are pfet_01v8_lvt with their n-wells on their sources, biased from a diode of the
+* same kind sourced at degenerate. Their sources then sit a fixed overdrive difference below
+* degenerate at every corner, where a gate referred to vss ran out of range at ss, 1.62 V, -40 C.
+* W1 L32 as two units: its higher current density leaves the cascoded devices 0.2 to 0.37 V
+xcascode_diode_1 cascode_bias cascode_bias cascode_diode_1 cascode_diode_1 sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcascode_diode_2 cascode_diode_1 cascode_bias degenerate degenerate sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a small fraction of I_B, and its gate on kick opens the cascodes during start-up
+* W2 L80 as four units: large area, because this gate's noise reaches I_B through every cascode
+xcascode_sink_1 cascode_bias kick cascode_sink_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcascode_sink_2 cascode_sink_1 kick cascode_sink_2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcascode_sink_3 cascode_sink_2 kick cascode_sink_3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcascode_sink_4 cascode_sink_3 kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire loads
 cwire_pbias pbias vss 10f
 cwire_nbias nbias vss 10f
-cwire_kick kick vss 15f
+cwire_kick kick vss 30f
+cwire_pair_gate pair_gate vss 30f
+cwire_degenerate degenerate vss 20f
+cwire_triode_gate triode_gate vss 10f
+cwire_cascode_bias cascode_bias vss 10f
+cwire_diode_drain diode_drain vss 5f
 cwire_wide_drain wide_drain vss 10f
-cwire_degenerate degenerate vss 10f
-cwire_triode_gate triode_gate vss 5f
-cwire_cascode_bias cascode_bias vss 5f
+cwire_gate_drain gate_drain vss 3f
+cwire_nref_feed nref_feed vss 3f
 cwire_pair_feed pair_feed vss 3f
 cwire_gate_feed gate_feed vss 3f
-cwire_ref_feed ref_feed vss 3f
+cwire_pref_feed pref_feed vss 3f
 
 .ends logbir_bias

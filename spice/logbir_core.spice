@@ -19,32 +19,76 @@ xsource10 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8
 xd1 vss vss vd1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xd2 vss vss vd2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* M3 fixed part, 6 units: k = 1.5 at code 0
-xm3a vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3b vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3c vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3d vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3e vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3f vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* M3, 15 units: r near 6.3 at mid code, deep in weak inversion
+xm3a vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3b vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3c vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3d vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3e vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3f vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3g vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3h vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3i vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3j vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3k vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3l vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3m vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3n vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3o vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* M3 binary trim units, LSB 0.7 um: k = 1.9 at code 16
-xm3trim0 vdd gate0 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=8 ad=0.2 as=0.2 pd=1.98 ps=1.98
-xm3trim1 vdd gate1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps=3.38
-xm3trim2 vdd gate2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=8 ad=0.81 as=0.81 pd=6.18 ps=6.18
-xm3trim3 vdd gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=8 ad=1.62 as=1.62 pd=11.78 ps=11.78
-xm3trim4 vdd gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=8 ad=3.25 as=3.25 pd=22.98 ps=22.98
+* M4 fixed part, 9 units
+xm4a d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm4b d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm4c d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm4d d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm4e d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm4f d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm4g d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm4h d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm4i d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* M4, 4 units: 224 um2 for offset, weak inversion
-xm4a d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm4b d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm4c d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm4d d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* M4 trim units, bit k is 2^k units of W 1.4 L 16
+* The units sit on M4 and a set bit turns its units off, so ln k is convex in the code and
+* offsets the compression of the square law. Units on M3 left the low bits 28% above weight.
+xm4trim0 d4 gate0 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim1a d4 gate1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim1b d4 gate1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim2a d4 gate2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim2b d4 gate2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim2c d4 gate2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim2d d4 gate2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim3a d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim3b d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim3c d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim3d d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim3e d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim3f d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim3g d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim3h d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim4a d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim4b d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim4c d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim4d d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim4e d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim4f d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim4g d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim4h d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim4i d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim4j d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim4k d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim4l d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim4m d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim4n d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim4o d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim4p d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
-* input tail, I_T = 2 units
+* input tail, I_T = 4 units
 xtail34a cs34 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail34b cs34 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail34c cs34 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail34d cs34 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* trim buffers from vdd
+* trim input buffers
 xtrimbufp0 trim0_inverted trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtrimbufn0 trim0_inverted trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtrimbufp1 trim1_inverted trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -55,55 +99,72 @@ xtrimbufp3 trim3_inverted trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad
 xtrimbufn3 trim3_inverted trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtrimbufp4 trim4_inverted trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtrimbufn4 trim4_inverted trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrimbackp0 trim0_buffered trim0_inverted vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtrimbackn0 trim0_buffered trim0_inverted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrimbackp1 trim1_buffered trim1_inverted vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtrimbackn1 trim1_buffered trim1_inverted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrimbackp2 trim2_buffered trim2_inverted vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtrimbackn2 trim2_buffered trim2_inverted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrimbackp3 trim3_buffered trim3_inverted vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtrimbackn3 trim3_buffered trim3_inverted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrimbackp4 trim4_buffered trim4_inverted vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtrimbackn4 trim4_buffered trim4_inverted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* trim gate drivers from vd1
-* The PMOS source and n-well sit on vd1, so an enabled unit sees exactly vd1 and draws no current.
-xtrimgatep0 gate0 trim0_inverted vd1 vd1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtrimgaten0 gate0 trim0_inverted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtrimgatep1 gate1 trim1_inverted vd1 vd1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtrimgaten1 gate1 trim1_inverted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtrimgatep2 gate2 trim2_inverted vd1 vd1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtrimgaten2 gate2 trim2_inverted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtrimgatep3 gate3 trim3_inverted vd1 vd1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtrimgaten3 gate3 trim3_inverted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtrimgatep4 gate4 trim4_inverted vd1 vd1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtrimgaten4 gate4 trim4_inverted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* trim gate drivers from vd2
+* The PMOS source and n-well sit on vd2, so a unit left on sees exactly vd2 and draws no current.
+xtrimgatep0 gate0 trim0_buffered vd2 vd2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrimgaten0 gate0 trim0_buffered vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrimgatep1 gate1 trim1_buffered vd2 vd2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrimgaten1 gate1 trim1_buffered vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrimgatep2 gate2 trim2_buffered vd2 vd2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrimgaten2 gate2 trim2_buffered vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrimgatep3 gate3 trim3_buffered vd2 vd2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrimgaten3 gate3 trim3_buffered vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrimgatep4 gate4 trim4_buffered vd2 vd2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrimgaten4 gate4 trim4_buffered vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* G mirror diode, 2 units
-* Units stay at W 0.5 L 20 because a larger gate area at d4 slows the power-up, which M4 charges with under 0.1 uA.
-xmirror0 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmirror1 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* G mirror diode, 4 units
+* Units of W 0.7 L 20: L 20 is the longest pfet_01v8_lvt the models bin, and W 0.7 puts d4
+* midway between the Vds2 limit of M2 and the amplifier's input limit at slow_cold.
+xmirror0 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmirror1 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmirror2 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmirror3 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* G mirror output, 16 fixed units and 2 range units: G = 9, or 8 when cool
-xmirror2 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmirror3 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmirror4 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmirror5 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmirror6 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmirror7 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmirror8 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmirror9 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmirror10 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmirror11 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmirror12 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmirror13 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmirror14 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmirror15 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmirror16 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmirror17 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* G mirror output, 14 fixed units and 1 range unit: G = 3.75, or 3.5 when cool
+xmirror4 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmirror5 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmirror6 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmirror7 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmirror8 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmirror9 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmirror10 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmirror11 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmirror12 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmirror13 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmirror14 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmirror15 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmirror16 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmirror17 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* G mirror range units, 2 half units of G off when cool
-* The step is 11 % of G because the simulated curvature needs about 150 uV/K less slope at -20 C.
-xmirror18 mirror_range d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmirror19 mirror_range d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* G mirror range unit, off when cool
+* One unit of 15 (6.7% of G) takes about 60 uV/K of slope off the cooled range, which the
+* simulated curvature of -0.8 to -1 uV/K2 between the two centres calls for.
+xmirror18 mirror_range d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xmirrorswitchp x cool_buffered mirror_range vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmirrorswitchn x cool_inverted mirror_range vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* M1 and M2, native, W 2 L 11.6: W/L sets the PTAT gain for zero TC near mid code
-xm1 vdd vref cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=11.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2 x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=11.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* M1 and M2, native units of W 2 L 16
+* M2 is twice M1, which lowers Vov2, so the output tail stays saturated at 85 C.
+* L 16 keeps the tails at 19 nbias gates for the same Vov2.
+xm1 vdd vref cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1b vdd vref cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2 x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2b x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2c x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2d x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output tail, 16 fixed units and 2 range units: G I_T
+* output tail, 14 fixed units and 1 range unit: G I_T
 xtail12a cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail12b cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail12c cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -118,12 +179,9 @@ xtail12k cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4
 xtail12l cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail12m cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail12n cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail12o cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail12p cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output tail range units, off when cool
-xtail12q tail_range nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail12r tail_range nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* output tail range unit, off when cool
+xtail12range tail_range nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtailswitch cs12 cool_inverted tail_range vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * range buffers
@@ -132,15 +190,18 @@ xcoolinvn cool_inverted cool vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xcoolbufp cool_buffered cool_inverted vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xcoolbufn cool_buffered cool_inverted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* error amplifier tail, 4 units of I_B
+* error amplifier tail, 6 units of I_B
+* 3 uA gives the input pair enough gm to keep the Miller zero well above the unity-gain frequency.
 xamptaila amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xamptailb amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xamptailc amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xamptaild amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamptaile amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamptailf amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * error amplifier input pair, x inverting
-xampplus amp_mirror d4 amp_tail amp_tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xampminus amp_stage x amp_tail amp_tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xampplus amp_mirror d4 amp_tail amp_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xampminus amp_stage x amp_tail amp_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * error amplifier load
 xampload0 amp_mirror amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -160,15 +221,15 @@ xfollowsource7 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.1
 xfollowsource8 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfollowsource9 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Miller compensation from x, 1.8 pF
-xcomp x amp_stage sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Miller compensation from x, 3.9 pF
+xcomp x amp_stage sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * estimated wire loads
-cwirevd1 vd1 vss 5f
-cwirevd2 vd2 vss 5f
-cwirecs34 cs34 vss 5f
-cwirecs12 cs12 vss 5f
-cwired4 d4 vss 5f
+cwirevd1 vd1 vss 20f
+cwirevd2 vd2 vss 20f
+cwirecs34 cs34 vss 20f
+cwirecs12 cs12 vss 10f
+cwired4 d4 vss 10f
 cwirex x vss 20f
 cwirevref vref vss 20f
 cwirestage amp_stage vss 5f

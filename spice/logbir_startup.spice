@@ -13,8 +13,8 @@ xpull_lower sense nbias pull_middle vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.
 xinvert_p drive sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinvert_n drive sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* inject into the pair gate
-* about 13 uA at tt while drive is low, and no current once drive sits at vdd
+* inject into the loop mirror
+* several uA while drive is low, and no current once drive sits at vdd
 xinject kick drive vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * estimated wire loads

@@ -1,0 +1,172 @@
+Design notes
+============
+
+Each note records a design failure met while the first cut was built, with
+its cause and its fix. The runs are scratch simulations of single blocks
+unless a note names a bench.
+
+Core
+----
+
+pfet_01v8 G mirror at slow_cold
+  With the G mirror in pfet_01v8, the operating point at ss, 1.62 V and
+  -40 C put ``x`` at 0.403 V and ``cs12`` at 0.280 V against a Vdsat of 0.30 V
+  for M2. M2 worked in triode and Vref read 1.253 V against 1.300 V with the
+  fix. The cause is the threshold of pfet_01v8, whose diode needs about
+  1.2 V there. The mirror is now pfet_01v8_lvt.
+
+Compensation at ``x``
+  A plain MIM capacitor from ``x`` to ground would have needed 20 to 70 pF to
+  make ``x`` dominant. A Miller capacitor from ``x`` to the amplifier's
+  internal stage gives the same pole with far less area.
+
+Miller zero near crossover
+  When the output tail grew, the phase margin fell to 27 to 40 deg because the
+  Miller zero moved close to the unity-gain frequency. A 3.9 pF capacitor, a
+  3 uA amplifier tail and a wider input pair moved it back out.
+
+Slope falling above 40 C
+  In the first cut the output tail's nfet units (Vdsat about 0.26 V at 85 C)
+  left saturation as ``cs12`` fell to 0.19 V, so G I_T sagged by 1.6 to 2.9%
+  and the ambient box reached 8.6 mV. With an ideal tail in its place the
+  ambient curvature went from -6.3 to +0.8 uV/K2. M2 is now twice M1, which
+  lowers Vov2 and lifts ``cs12`` to 0.25 V at 85 C.
+
+Trim steps off their binary weight
+  Narrow trim units on M3 were weak in weak inversion, so the carries from
+  code 7 to 8 and 15 to 16 stepped 7.3 to 7.7 mV against about 2 mV
+  elsewhere. Every bit is now 2^k equal units, and on M4 a set bit turns its
+  units off, which keeps each step within 10% of its weight.
+
+Power-up slowed by bias load
+  Larger tails put more gate area on ``nbias`` and stretched the power-up to
+  66 us with the first bias. Native M1/M2 at L 16 keep the tails at 19 units
+  for the same Vov2.
+
+Model bins
+  pfet_01v8_lvt has no model bin at L 40, so the G mirror stays at L 20. Units
+  of W 1 broke the amplifier's input range at slow_cold and units of W 0.5
+  left M2 0.1 V of margin, so the mirror uses W 0.7.
+
+Error amplifier output stage
+  A native NMOS source follower cannot reach Vref at 1.62 V once its body
+  effect is counted, because ``x`` and ``d4`` sit about 0.7 V below the
+  supply. The amplifier uses a pfet_01v8_lvt input pair and a pfet_01v8_lvt
+  source follower with its n-well on ``vref``.
+
+Range step
+  The plan expected a range step of 11 to 17 mV from a diode curvature of
+  about -1.2 uV/K2. The first cut simulated -2.6 to -2.8 uV/K2 and needed
+  -41.5 mV at tt. Once the output tail stayed saturated, one unit of 15 in
+  both G ratios gave -19.4 mV in a scratch run with a stand-in bias.
+
+Bias and start-up
+-----------------
+
+Supply sensitivity of 11%/V
+  Drain-induced barrier lowering in the wide weak-inversion pair, whose
+  drains sat on ``pbias``, moved the current with the supply. An
+  nfet_01v8_lvt cascode on the pair gate fixed it. It is lvt because
+  ``pbias`` is only 0.31 to 0.34 V at the cold corners.
+
+Feedthrough at 1 kHz
+  The cascode's gate-drain overlap carried the supply swing on ``pbias`` into
+  ``kick``, and the loop amplified it to 1.5 to 3.2%/V. A 0.5 pF MIM
+  capacitor from the supply to the degeneration node cancels it at tt.
+
+Second stable state
+  In a supply-ramp transient the degeneration node floated high with the
+  triode device off, and the bias never started. The operating-point check
+  had not shown it. A small sink on that node removes the state.
+
+Model warnings at ss
+  pfet W0.42 L20 gave "Pclm not positive", and pfet W0.5 L2 and nfet W0.42 L1
+  gave a negative Eta0. Those devices were resized.
+
+Copy mismatch
+  A 2 by 2 copy feeding ``xnref`` left a 3% gap between the currents of
+  ``xpref`` and ``xnref``. A single unit like ``xpref`` closes it.
+
+Loop gain of the first bias
+  The first bias held its current with a loop gain near 0.75. The loop
+  amplified the offset of ``xpref`` about four times, so the current's sigma
+  was 5.4% over 20 seeds, its noise was 4.4e-4 of the current, and it took
+  76 us to settle at tt.
+
+Flat temperature law
+  The first bias used an nfet triode device, whose mobility exponent fades at
+  high overdrive, so its current went as about T^0.2. Vref then needed about
+  1.29 V for zero TC and carried a large curvature. The second bias uses a
+  pfet triode device and a pfet gate diode, and its current goes as about
+  T^0.88 at tt.
+
+Loop gain of the second bias
+  With the triode gate diode sourced at the supply, the triode's own
+  drain-voltage term pushed the loop gain to about 0.8, and the supply reached
+  the current at 10 to 25%/V. Sourcing the gate diode at the degeneration
+  node lowered both.
+
+Start-up deadlock
+  An nfet cascode bias drawn from the loop itself was dead in the zero-current
+  state. The cascodes are nfet_01v8_lvt with their gates on ``kick``, which the
+  start-up drives.
+
+Width-dependent copy ratio
+  A W 6.75 pfet copy of W 6 units gave a ratio of 1.059 instead of 1.125,
+  because the pfet model depends on width. The copy is built from equal units,
+  9 against 8.
+
+False operating points
+  ngspice returned "Transient op" solutions at -40 C and in some mismatch
+  samples. The scratch benches now fail on that note, and settling and
+  mismatch figures come from transients.
+
+Benches
+-------
+
+Noise analysis stored nothing
+  A ``save`` of the output node also limited what ``.noise`` kept. The noise
+  deck now runs ``delete all`` before ``.noise``, and its supply carries
+  ``ac 1`` because ``.noise`` needs an input source.
+
+Zero-volt operating points
+  A supply given only as a PWL is 0 V in ``.op`` and ``.dc``. The trim
+  bench's transient check caught it, and every small-signal and trim deck now
+  gives the supply a DC value too.
+
+Silent measurements
+  A ``meas`` whose window lay past the end of the run printed 0 with no error.
+  Every figure is now computed in Python, which fails when a window is not
+  covered.
+
+Ringing in long settles
+  Trapezoidal integration rang on 5 us steps with a 1 pF load. The long
+  settles that give final values use gear integration.
+
+Slow trim sweeps
+  Every ``.dc temp`` point fell back to gmin stepping. The trim bench sweeps
+  the box in 1 C steps and only the slope window in 0.5 C steps, which took
+  its time at tt from 420 s to 160 s.
+
+Seed order
+  The model header sets ``.option seed=1`` and the first seed option wins, so
+  scratch mismatch decks gave identical samples until their own seed came
+  before the header.
+
+Dead operating points at slow_cold
+  With the second bias, ngspice's operating-point search fails at slow_cold
+  under the kit's settings (``ngbehavior=hsa``) and its fallback lands in the
+  zero-current state, so ``.op``, ``.ac``, ``.noise`` and ``.dc`` found Vref
+  near 0.15 V while a transient settled at 1.11 V. A guess for Vref alone did
+  not fix the cooled range. The loop, psrr and noise benches and every trim
+  sweep now settle a power-up first, write its node voltages with
+  ``wrnodev``, and solve their operating point from them as ``.nodeset``. Each
+  bench still compares its operating point with a settled transient. The
+  start-up itself still leaves ngspice's unaided operating point in the wrong
+  state at that corner.
+
+Windows shorter than the bias settling
+  The second bias takes about 200 us to settle, so the op bench's read-out at
+  250 to 300 us and the range step at 150 us came before the final state. The
+  op bench now reads 0.9 to 1 ms, the start-up and mismatch records run to
+  500 us, and the range steps at 800 and 1000 us.
