@@ -57,8 +57,14 @@ Error amplifier output stage
 Range step
   The plan expected a range step of 11 to 17 mV from a diode curvature of
   about -1.2 uV/K2. The first cut simulated -2.6 to -2.8 uV/K2 and needed
-  -41.5 mV at tt. Once the output tail stayed saturated, one unit of 15 in
-  both G ratios gave -19.4 mV in a scratch run with a stand-in bias.
+  -41.5 mV at tt. Once the output tail stayed saturated, one unit of 16 in
+  both G ratios is enough.
+
+Trim codes near the top
+  With the final bias the trim search landed on codes 25 and 26 at tt, about
+  0.8 of a G unit short of PTAT gain. One more fixed unit in both G ratios
+  (G = 4, or 3.75 cooled) moves the codes toward mid scale and lifts Vref
+  away from the 1.10 V limit.
 
 Bias and start-up
 -----------------
@@ -99,6 +105,31 @@ Flat temperature law
   1.29 V for zero TC and carried a large curvature. The second bias uses a
   pfet triode device and a pfet gate diode, and its current goes as about
   T^0.88 at tt.
+
+Bent temperature law
+  The second bias went as T^1.08 from -40 to 0 C and as T^0.55 from 40 to
+  85 C. Its weak-inversion pair actually ran in moderate inversion, so its
+  voltage bent with temperature, and the triode gate diode's overdrive
+  exponent fell from 0.97 cold to 0.44 hot. With the core this gave an ambient
+  curvature of about -9 uV/K2, a 10 mV box, and a zero-TC Vref below 1.10 V,
+  so the trim search ran to code 0 at every corner. Pair units of W10 L20
+  and a pfet_01v8_hvt gate diode of W5.5 L20 straighten the law to T^0.65 at
+  tt (0.66 cold, 0.59 hot), where the core's curvature nearly vanishes.
+
+Cascode headroom at slow_cold
+  The second bias's PMOS cascodes took their gate from a bias referred to
+  ground, which fell to 0.14 V at slow_cold and left the cascoded devices out
+  of saturation. The supply then reached the current at 6 to 9%/V and the
+  whole reference rejected the supply by 34 dB. The cascodes are now
+  pfet_01v8_lvt with their gate on a bias that follows the degeneration node,
+  which keeps 0.2 V or more across the cascoded devices and gives 45.9 dB.
+
+Slow settling of the bias
+  The loop mirror's gate ``kick`` carries about 10,000 um2 of gate, 60 to
+  90 pF, driven by a diode of about 5 uS, and the start-up lets go with the
+  current still several times its final value. The bias takes about 200 us to
+  settle, so the power-up settling row stays open. A twice-current version of
+  the loop showed a second, nearly stuck state and was dropped.
 
 Loop gain of the second bias
   With the triode gate diode sourced at the supply, the triode's own

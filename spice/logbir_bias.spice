@@ -2,46 +2,46 @@
 
 .subckt logbir_bias vdd vss pbias nbias kick
 
-* weak-inversion pair
-* W/L 5 at I_B keeps the pair near weak inversion, where its offset stays small
-xpair_diode_1 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_diode_2 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_diode_3 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_diode_4 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 32 units, ratio 8: degenerate sits about 0.1 V below vdd
+* moderate-inversion pair
+* W10 L20 units, W/L 2 per side at I_B: keeps the pair voltage close to proportional to T
+xpair_diode_1 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_diode_2 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_diode_3 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_diode_4 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 32 units, ratio 8: degenerate sits about 0.12 V below vdd
 * Bodies on degenerate, so the ratio sets the voltage without body effect.
-xpair_wide_1 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_2 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_3 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_4 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_5 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_6 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_7 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_8 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_9 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_10 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_11 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_12 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_13 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_14 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_15 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_16 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_17 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_18 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_19 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_20 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_21 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_22 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_23 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_24 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_25 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_26 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_27 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_28 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_29 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_30 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_31 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_wide_32 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpair_wide_1 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_2 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_3 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_4 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_5 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_6 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_7 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_8 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_9 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_10 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_11 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_12 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_13 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_14 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_15 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_16 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_17 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_18 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_19 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_20 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_21 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_22 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_23 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_24 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_25 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_26 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_27 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_28 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_29 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_30 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_31 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_32 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascode the pair
 * n-wells on the sources, like every pfet cascode here
@@ -51,24 +51,25 @@ xdiode_cascode pair_gate cascode_bias diode_drain diode_drain sky130_fd_pr__pfet
 xwide_cascode kick cascode_bias wide_drain wide_drain sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * triode device in place of the resistor
-* L10 against L20 in the gate diode: the threshold difference sets the temperature law
-* W3.66 sets I_B to 0.5 uA at tt with the gate diode cascoded as below
+* 3 units of W3.66: set I_B to 0.5 uA at tt
 xtriode_1 degenerate triode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.66 l=10 ad=1.0614 as=1.0614 pd=7.9 ps=7.9
 xtriode_2 degenerate triode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.66 l=10 ad=1.0614 as=1.0614 pd=7.9 ps=7.9
 xtriode_3 degenerate triode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.66 l=10 ad=1.0614 as=1.0614 pd=7.9 ps=7.9
-xtriode_4 degenerate triode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.66 l=10 ad=1.0614 as=1.0614 pd=7.9 ps=7.9
 
 * gate diode on degenerate
 * Sourced at degenerate, so the triode overdrive carries the pair voltage on top of the
 * diode's own, and the loop amplifies offsets and supply steps less.
-xgate_diode_1 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_diode_2 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_diode_3 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_diode_4 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_diode_5 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_diode_6 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_diode_7 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_diode_8 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Use pfet_01v8_hvt here, since its threshold sits about 60 mV above the triode's and that
+* nearly constant offset pulls the law down to I_B ~ T^0.65 at tt.
+* W5.5 sets the exponent, which falls as the gate diode widens.
+xgate_diode_1 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8_hvt w=5.5 l=20 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xgate_diode_2 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8_hvt w=5.5 l=20 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xgate_diode_3 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8_hvt w=5.5 l=20 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xgate_diode_4 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8_hvt w=5.5 l=20 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xgate_diode_5 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8_hvt w=5.5 l=20 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xgate_diode_6 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8_hvt w=5.5 l=20 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xgate_diode_7 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8_hvt w=5.5 l=20 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xgate_diode_8 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8_hvt w=5.5 l=20 ad=1.595 as=1.595 pd=11.58 ps=11.58
 * cascode like the xnref feed, so both see the same drain voltage
 xgate_cascode triode_gate cascode_bias gate_drain gate_drain sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -156,15 +157,16 @@ xpref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.5
 * copy into nbias
 * 9 units against 8 in the gate diode: xnref W4 L16 runs at 1.125 times the current of a
 * W2 L8 unit at the same gate voltage, so the core's W2 L8 units carry I_B.
-xnref_source_1 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnref_source_2 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnref_source_3 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnref_source_4 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnref_source_5 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnref_source_6 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnref_source_7 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnref_source_8 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnref_source_9 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Same flavour and size as the gate diode.
+xnref_source_1 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8_hvt w=5.5 l=20 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xnref_source_2 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8_hvt w=5.5 l=20 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xnref_source_3 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8_hvt w=5.5 l=20 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xnref_source_4 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8_hvt w=5.5 l=20 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xnref_source_5 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8_hvt w=5.5 l=20 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xnref_source_6 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8_hvt w=5.5 l=20 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xnref_source_7 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8_hvt w=5.5 l=20 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xnref_source_8 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8_hvt w=5.5 l=20 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xnref_source_9 nref_feed triode_gate degenerate degenerate sky130_fd_pr__pfet_01v8_hvt w=5.5 l=20 ad=1.595 as=1.595 pd=11.58 ps=11.58
 xnref_cascode nbias cascode_bias nref_feed nref_feed sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * W4 L16: four times the area of W2 L8 for lower offset and flicker noise
 xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -173,10 +175,12 @@ xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.
 * The cascodes are pfet_01v8_lvt with their n-wells on their sources, biased from a diode of the
 * same kind sourced at degenerate. Their sources then sit a fixed overdrive difference below
 * degenerate at every corner, where a gate referred to vss ran out of range at ss, 1.62 V, -40 C.
-* W1 L32 as two units: its higher current density leaves the cascoded devices 0.2 to 0.37 V
+* W1 L32 as two units: its higher current density leaves the cascoded devices 0.22 to 0.5 V,
+* over twice their saturation voltage, from -40 to 85 C at tt, slow_cold and fast_hot.
 xcascode_diode_1 cascode_bias cascode_bias cascode_diode_1 cascode_diode_1 sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcascode_diode_2 cascode_diode_1 cascode_bias degenerate degenerate sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* a small fraction of I_B, and its gate on kick opens the cascodes during start-up
+* sink about 0.22 I_B from degenerate
+* Gate the sink from kick, so that it opens the cascodes during start-up.
 * W2 L80 as four units: large area, because this gate's noise reaches I_B through every cascode
 xcascode_sink_1 cascode_bias kick cascode_sink_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcascode_sink_2 cascode_sink_1 kick cascode_sink_2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58

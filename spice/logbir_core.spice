@@ -131,7 +131,7 @@ xmirror1 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 
 xmirror2 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xmirror3 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* G mirror output, 14 fixed units and 1 range unit: G = 3.75, or 3.5 when cool
+* G mirror output, 15 fixed units and 1 range unit: G = 4, or 3.75 when cool
 xmirror4 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xmirror5 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xmirror6 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
@@ -146,9 +146,10 @@ xmirror14 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 
 xmirror15 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xmirror16 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xmirror17 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmirror19 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * G mirror range unit, off when cool
-* One unit of 15 (6.7% of G) takes about 60 uV/K of slope off the cooled range, which the
+* One unit of 16 (6.3% of G) takes about 60 uV/K of slope off the cooled range, which the
 * simulated curvature of -0.8 to -1 uV/K2 between the two centres calls for.
 xmirror18 mirror_range d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xmirrorswitchp x cool_buffered mirror_range vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -156,7 +157,7 @@ xmirrorswitchn x cool_inverted mirror_range vss sky130_fd_pr__nfet_01v8_lvt w=1 
 
 * M1 and M2, native units of W 2 L 16
 * M2 is twice M1, which lowers Vov2, so the output tail stays saturated at 85 C.
-* L 16 keeps the tails at 19 nbias gates for the same Vov2.
+* L 16 keeps the tails at 20 nbias gates for the same Vov2.
 xm1 vdd vref cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1b vdd vref cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2 x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -164,7 +165,7 @@ xm2b x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58
 xm2c x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2d x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output tail, 14 fixed units and 1 range unit: G I_T
+* output tail, 15 fixed units and 1 range unit: G I_T
 xtail12a cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail12b cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail12c cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -179,6 +180,7 @@ xtail12k cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4
 xtail12l cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail12m cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail12n cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail12o cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output tail range unit, off when cool
 xtail12range tail_range nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
