@@ -66,6 +66,30 @@ Trim codes near the top
   (G = 4, or 3.75 cooled) moves the codes toward mid scale and lifts Vref
   away from the 1.10 V limit.
 
+Trim span short of the process spread
+  With trim units of W 1.4 the span was 8.5%, and the sign-off run before this
+  change put the slow_cold codes at 0, where ``slope_cooled`` read 62.7 uV/K.
+  At code 16 the untrimmed ambient slope reads +96 uV/K at ss, +24 uV/K at tt
+  and -52 uV/K at ff (1.62 to 1.98 V, scratch runs), while VD2's slope moves
+  by less than 5 uV/K, so the PTAT term carries the spread. Three sizings
+  were tried with ``signoff sim trim`` at every corner. Units of W 2.44
+  covered every corner with codes 4 to 28 but put bit 0 at 8.5 uV/K and bit 4
+  at 142 uV/K at slow_cold, outside their windows. Units of W 1.93 with M3 at
+  103.5 um landed on codes 3 to 31, and M3 units of W 7.3 with trim units of
+  W 1.99 on codes 0 to 28. Units of W 1.99 with M3 units of W 7.1 keep every
+  bit inside its window and land on codes 1 to 30. That leaves one code to
+  spare at each end, not the two codes and three sigma of mismatch that the
+  plan asks for.
+
+Ambient box at slow_cold
+  The trimmed ambient box is the tightest row at slow_cold. The sign-off run
+  of 2026-12-24 reads 3.968 mV against 4 mV, and the trim sizings of the note
+  above gave 4.35, 4.014 and 4.125 mV. A scratch sweep at ss and 1.62 V
+  splits the curvature into -0.75 uV/K2 from VD2 and -0.93 uV/K2 from the
+  PTAT term, whose bend grows toward 85 C. A power law of the measured
+  exponent would bend the PTAT term the other way, so the cause lies in the
+  pair or the bias current's temperature law and is not found yet.
+
 Bias and start-up
 -----------------
 
@@ -127,8 +151,9 @@ Cascode headroom at slow_cold
 Slow settling of the bias
   The loop mirror's gate ``kick`` carries about 10,000 um2 of gate, 60 to
   90 pF, driven by a diode of about 5 uS, and the start-up lets go with the
-  current still several times its final value. The bias takes about 200 us to
-  settle, so the power-up settling row stays open. A twice-current version of
+  current still several times its final value. In the sign-off run of
+  2026-12-24 Vref takes 124 to 175 us to settle after power-up, so the
+  power-up settling row stays open. A twice-current version of
   the loop showed a second, nearly stuck state and was dropped.
 
 Loop gain of the second bias

@@ -22,8 +22,9 @@ figures quoted as fixes come from the runs named in the last column.
        overdrive is 9.3 times M3's while M1's gate sits at Vref. The M1/M2
        common source then falls below ground at 85 C for any supply.
      - M1/M2 are native nfet_05v0_nvt in strong inversion and M3/M4 run in
-       weak inversion with W3 about twice W4. The specification's "all four
-       in strong inversion" is not met, by this analysis.
+       weak inversion, with W3/W4 set by the trim code (row 16). The
+       specification's "all four in strong inversion" is not met, by this
+       analysis.
      - ``op`` prints ``cs12`` and ``cs34`` at every corner
    * - 2
      - blocker
@@ -69,7 +70,8 @@ figures quoted as fixes come from the runs named in the last column.
    * - 8
      - serious
      - A trim inverter PMOS with its n-well on vdd stays off at slow_cold.
-     - pfet_01v8_lvt with its source and n-well on VD1.
+     - pfet_01v8_lvt with its source and n-well on the gate voltage of the
+       device it switches, VD2 since the trim units moved to M4.
      - ``trim`` span at slow_cold
    * - 9
      - serious
@@ -94,7 +96,8 @@ figures quoted as fixes come from the runs named in the last column.
    * - 12
      - minor
      - One whole unit of G = 8 is 12.5%, twice the range step needed.
-     - G is built from half units.
+     - G = 4 is built from 16 output units on a 4-unit diode, so the range
+       unit is one sixteenth of G (6.3%).
      - ``range_step`` ``step_mv``, ``trim`` codes of both ranges at tt
    * - 13
      - minor
@@ -123,6 +126,7 @@ figures quoted as fixes come from the runs named in the last column.
        devices on M3 left the low bits 28% above their binary weight. A set
        bit now turns its M4 units off. This changes the plan and has not been
        reviewed yet.
-     - Review pending. Simulated bit steps at slow_cold are 5.1, 10.2, 20.4,
-       41.2 and 84.3 uV/K.
+     - Review pending. With units of W 1.99, W3/W4 runs from 0.85 at code 0
+       to 1.69 at code 31. ``signoff sim trim`` at slow_cold gives bit steps
+       of 7.23, 14.5, 29.15, 58.96 and 120.91 uV/K.
      - ``trim`` prints each bit's step; project rows ``trim_bit*``

@@ -19,22 +19,23 @@ xsource10 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8
 xd1 vss vss vd1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xd2 vss vss vd2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* M3, 15 units: r near 6.3 at mid code, deep in weak inversion
-xm3a vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3b vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3c vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3d vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3e vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3f vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3g vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3h vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3i vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3j vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3k vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3l vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3m vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3n vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3o vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* M3, 15 units of W 7.1: W3/W4 near 1.15 at mid code, deep in weak inversion
+* W 7.1 against M4's 7 puts the tt codes at mid scale.
+xm3a vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xm3b vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xm3c vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xm3d vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xm3e vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xm3f vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xm3g vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xm3h vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xm3i vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xm3j vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xm3k vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xm3l vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xm3m vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xm3n vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xm3o vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
 
 * M4 fixed part, 9 units
 xm4a d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -47,40 +48,43 @@ xm4g d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.
 xm4h d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xm4i d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* M4 trim units, bit k is 2^k units of W 1.4 L 16
+* M4 trim units, bit k is 2^k units of W 1.99 L 16
+* W4 runs from 125 um at code 0 to 63 um at code 31. The untrimmed slope moves by about
+* 220 uV/K between ss and ff, and the bits stay inside their windows, so one code is left
+* to spare at each end.
 * The units sit on M4 and a set bit turns its units off, so ln k is convex in the code and
 * offsets the compression of the square law. Units on M3 left the low bits 28% above weight.
-xm4trim0 d4 gate0 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim1a d4 gate1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim1b d4 gate1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim2a d4 gate2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim2b d4 gate2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim2c d4 gate2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim2d d4 gate2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim3a d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim3b d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim3c d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim3d d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim3e d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim3f d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim3g d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim3h d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim4a d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim4b d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim4c d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim4d d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim4e d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim4f d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim4g d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim4h d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim4i d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim4j d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim4k d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim4l d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim4m d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim4n d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim4o d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm4trim4p d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=16 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm4trim0 d4 gate0 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim1a d4 gate1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim1b d4 gate1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim2a d4 gate2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim2b d4 gate2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim2c d4 gate2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim2d d4 gate2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim3a d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim3b d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim3c d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim3d d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim3e d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim3f d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim3g d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim3h d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim4a d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim4b d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim4c d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim4d d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim4e d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim4f d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim4g d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim4h d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim4i d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim4j d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim4k d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim4l d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim4m d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim4n d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim4o d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim4p d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
 
 * input tail, I_T = 4 units
 xtail34a cs34 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

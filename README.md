@@ -4,11 +4,11 @@ LOGBIR is a resistorless square-law bandgap reference on SKY130 for the readout 
 
 ## Design
 
-Two diode-connected pnp_05v5_W3p40L3p40 devices D1 and D2 run at a 10:1 current ratio and drive the gates of the NMOS pair M3/M4, which works in weak inversion with W3 about twice W4. A pfet_01v8_lvt mirror of gain G copies M4's current into M2, and the native pair M1/M2 runs in strong inversion from a tail G times that of M3/M4. An error amplifier holds M2's drain `x` at the mirror's diode node `d4` and drives Vref onto M1's gate, so that
+Two diode-connected pnp_05v5_W3p40L3p40 devices D1 and D2 run at a 10:1 current ratio and drive the gates of the NMOS pair M3/M4, which works in weak inversion. A pfet_01v8_lvt mirror of gain G copies M4's current into M2, and the native pair M1/M2 runs in strong inversion from a tail G times that of M3/M4. An error amplifier holds M2's drain `x` at the mirror's diode node `d4` and drives Vref onto M1's gate, so that
 
     Vref = VD2 + Vov2 (sqrt(r) - 1),    Vov2 = sqrt(2 G I_T / ((1 + r) beta2))
 
-where r = I3/I4 is set by the diode voltage difference and by W3/W4. The trim code switches binary units of M3, which trims W3/W4 and so the gain of the PTAT term. The range pin removes units from both G ratios together. A self-biased, resistorless current reference sets I_T and the diode currents, and a start-up circuit turns it on and then off again.
+where r = I3/I4 is set by the diode voltage difference and by W3/W4. The trim code switches binary units of M4 off, which trims W3/W4 from 0.85 at code 0 to 1.69 at code 31 and so the gain of the PTAT term. The range pin removes units from both G ratios together. A self-biased, resistorless current reference sets I_T and the diode currents, and a start-up circuit turns it on and then off again.
 
 ```
  vdd ─┬────────────────┬─────────────────────────────────────────────┐
@@ -31,7 +31,36 @@ where r = I3/I4 is set by the diode voltage difference and by W3/W4. The trim co
 
 ## Results
 
-RESULTS
+Every figure below comes from the sign-off run of 2026-12-24 (`make signoff`, signoff 1.6c) on the schematic, with estimated wire loads and no extracted layout. The table is copied row for row from the run's `build/signoff/logbir/spec/table.md`. The run's verdict is SIGNOFF FAIL, because power-up settling and the model's agreement are open. Both stand in `signoff/pending`, and the second comes with the model.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Vref untrimmed (mid code), settled after power-up, both ranges | at least 1.1, at most 1.3 | 1.1266 | V | tt cool=1 | 1.1266 | 1.1451 | met on the schematic |
+| Vref untrimmed (mid code), settled after power-up, both ranges | at least 1.05, at most 1.35 | 1.073 | V | fast_hot cool=1 | 1.073 | 1.1695 | met on the schematic |
+| supply current taken from a settled transient | at most 40 | 26.008 | uA | tt cool=0 | 25.518 | 26.008 | met on the schematic |
+| 1 when bias and Vref are established after a 10 us supply ramp | at least 1 | 1 |  | tt cool=0 | 1 | 1 | met on the schematic |
+| from the start of the 10 us supply ramp to within 0.1% of the final Vref | at most 50 | 175.45 | us | fast_hot cool=0 | 124.14 | 175.45 | missed on the schematic |
+| after a range change in either direction, to within 0.1% of the new Vref | at most 50 | 1.24 | us | fast_hot | 0.55 | 1.24 | met on the schematic |
+| phase margin of the core feedback loop | at least 45 | 63.53 | deg | slow_cold cload=5p cool=0 | 63.53 | 72.28 | met on the schematic |
+| largest \|dVref/dT\| within -22 to -18 C after trim | at most 60 | 12.96 | uV/K | slow_cold | 5.02 | 12.96 | met on the schematic |
+| largest \|dVref/dT\| within 38 to 42 C after trim | at most 60 | 13.84 | uV/K | slow_cold | 8.54 | 13.84 | met on the schematic |
+| Vref max minus min over -40 to 0 C after trim | at most 4 | 0.176 | mV | slow_cold | 0.123 | 0.176 | met on the schematic |
+| Vref max minus min over 0 to 85 C after trim | at most 4 | 3.968 | mV | slow_cold | 3.413 | 3.968 | met on the schematic |
+| slope_cooled_stretch | at most 30 | 12.96 | uV/K | slow_cold | 5.02 | 12.96 | met on the schematic (stretch) |
+| slope_ambient_stretch | at most 30 | 13.84 | uV/K | slow_cold | 8.54 | 13.84 | met on the schematic (stretch) |
+| untrimmed Vref at 1.62 V and -40 C, cooled range; 3 sigma within 2% of nominal | at most 0.00666 | 0.0028307 |  | tt temp=-40 vdd=1.62, sigma/mean of 40 samples | 0.0028307 | 0.0028307 | met on the schematic |
+| every mismatch sample starts up | at least 1 | 1 |  | tt temp=-40 vdd=1.62 sample 1 | 1 | 1 | met on the schematic |
+| psrr | at least 40 | 44.84 | dB | tt cool=0 | 44.84 | 45.56 | met on the schematic |
+| psrr_stretch | at least 50 | 44.84 | dB | tt cool=0 | 44.84 | 45.56 | missed on the schematic (stretch) |
+| output noise integrated from 10 Hz to 10 kHz by .noise | at most 150 | 82.06 | uV rms | tt cool=0 | 66.32 | 82.06 | met on the schematic |
+| largest \|Vref model - Vref transistors\| over each range's temperatures | at most 0.5 |  | mV |  |  |  | not measured |
+| signed Vref step, cooled minus ambient, at code 16 | at least -35, at most -9 | -14.172 | mV | slow_cold | -25.893 | -14.172 | met on the schematic |
+| slope change from code 0 to 31 as a share of the PTAT slope at code 16, ambient centre | at least 6, at most 14 | 12.96 | % | fast_hot | 12.45 | 12.96 | met on the schematic |
+| slope step of code 1 against code 0 at the ambient centre | at least 2.6, at most 7.8 | 7.23 | uV/K | slow_cold | 6.8 | 7.23 | met on the schematic |
+| slope step of code 2 against code 0 at the ambient centre | at least 5.2, at most 15.6 | 14.5 | uV/K | slow_cold | 13.66 | 14.5 | met on the schematic |
+| slope step of code 4 against code 0 at the ambient centre | at least 10.4, at most 31.2 | 29.15 | uV/K | slow_cold | 27.51 | 29.15 | met on the schematic |
+| slope step of code 8 against code 0 at the ambient centre | at least 20.8, at most 62.4 | 58.96 | uV/K | slow_cold | 55.84 | 58.96 | met on the schematic |
+| slope step of code 16 against code 0 at the ambient centre | at least 41.6, at most 124.8 | 120.91 | uV/K | slow_cold | 115.31 | 120.91 | met on the schematic |
 
 ## Files
 
