@@ -31,7 +31,7 @@ where r = I3/I4 is set by the diode voltage difference and by W3/W4. The trim co
 
 ## Results
 
-Every figure below comes from the sign-off run of 2026-12-24 (`make signoff`, signoff 1.6c) on the schematic, with estimated wire loads and no extracted layout. The table is copied row for row from the run's `build/signoff/logbir/spec/table.md`. The run's verdict is SIGNOFF FAIL, because power-up settling and the model's agreement are open. Both stand in `signoff/pending`, and the second comes with the model.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone on 2026-12-24 (signoff 1.6c). All are on the schematic, with estimated wire loads and no extracted layout. The table is copied row for row from the run's `build/signoff/logbir/spec/table.md`. The run ended SIGNOFF OPEN, because power-up settling and the model's agreement are not met yet. Both stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
