@@ -66,6 +66,15 @@ class Runner:
             raise MeasureError(f"ngspice failed on {path.name} (exit {result.returncode}), see {log.name}")
         print(f"ran {path.name} in {time.monotonic() - start:.1f} s", flush=True)
 
+    def seed(self, name, text):
+        # Run a settling deck that ends with "wrnodev {name}_state.txt" and return the name of
+        # the .nodeset file made from it, because ngspice's own operating-point search falls into
+        # the dead state at slow_cold
+        self.run(f"{name}_settle", text)
+        state = self.folder / f"{name}_nodeset.spice"
+        state.write_text(nodeset(self.folder / f"{name}_state.txt"))
+        return state.name
+
 
 def split_deck(path):
     # Return a plain deck's circuit and control lines, without its title, its include of the

@@ -13,8 +13,7 @@ from measure import MeasureError  # noqa: E402
 BENCHES = ("loop", "psrr", "noise")
 PARAMETERS = ("cool", "cload")
 
-# Solve the small-signal operating point from the settled power-up, because ngspice's own search
-# falls into the dead state at slow_cold under the kit's settings
+# Solve the small-signal operating point from the settled power-up
 SETTLE = """save ref
 set wr_singlescale
 set wr_vecnames
@@ -41,12 +40,10 @@ def main():
         circuit, control = ngspice.split_deck(ngspice.ROOT / "bench" / f"{name}.spice")
 
         # Settle the power-up and keep its node voltages
-        runner.run(f"{name}_settle", runner.deck(f"LOGBIR {name} settle", circuit, params, SETTLE.format(name=name)))
-        state = runner.folder / f"{name}_nodeset.spice"
-        state.write_text(ngspice.nodeset(runner.folder / f"{name}_state.txt"))
+        state = runner.seed(name, runner.deck(f"LOGBIR {name} settle", circuit, params, SETTLE.format(name=name)))
 
         # Run the deck's small-signal analyses from that state
-        runner.run(name, runner.deck(f"LOGBIR {name}", circuit + f"\n.include {state.name}", params, control))
+        runner.run(name, runner.deck(f"LOGBIR {name}", circuit + f"\n.include {state}", params, control))
         post.BENCHES[name](runner.folder)
     except MeasureError as error:
         print(f"error: {name}: {error}", file=sys.stderr)

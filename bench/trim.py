@@ -58,15 +58,12 @@ class Runner:
 
     def run(self, name, params, control, settle_at=None):
         # Seed a sweep's first operating point from a power-up settled at its own code and first
-        # temperature, because ngspice's own search falls into the dead state at slow_cold
+        # temperature
         state = None
         if settle_at is not None:
-            self.runner.run(f"{name}_settle", self.deck(
+            state = self.runner.seed(name, self.deck(
                 f"{name} settle", params,
                 f"option temp={settle_at:g}\noption method=gear\ntran 1u {SEED_TIME} 0 5u\nwrnodev {name}_state.txt"))
-            state = self.folder / f"{name}_nodeset.spice"
-            state.write_text(ngspice.nodeset(self.folder / f"{name}_state.txt"))
-            state = state.name
         self.runner.run(name, self.deck(name, params, control, state))
 
     def table(self, name, columns):
