@@ -15,7 +15,7 @@ xload ref vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(cload/2e-15)-0.15} l={sqrt(cloa
 
 * Test current into vref, and the hold on x (1e-21 F until the open-loop run sets 1 F)
 iinject vss ref dc 0 ac 1
-chold xdut.xcore.x vss 1e-21
+chold xdut.x vss 1e-21
 
 * Pin drivers at code 16, kit inverters of standard-cell size
 vcool_in cool_in vss pwl(0 {vdd*(1-cool)} 1 {vdd*(1-cool)})

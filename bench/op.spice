@@ -33,12 +33,12 @@ xtrim0_p trim0 trim0_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 xtrim0_n trim0 trim0_in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 .control
-save ref vsense#branch xdut.xcore.vd1 xdut.xcore.vd2 xdut.xcore.cs34 xdut.xcore.cs12 xdut.xcore.x xdut.xcore.d4 @m.xdut.xcore.xm2.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+save ref vsense#branch xdut.xcore.vd1 xdut.xcore.vd2 xdut.xcore.cs34 xdut.xcore.cs12 xdut.x xdut.d4 @m.xdut.xcore.xm2.msky130_fd_pr__nfet_05v0_nvt[vdsat]
 
 * Power up and hold
 tran 0.5u 1m 0 1u
 set wr_singlescale
 set wr_vecnames
-wrdata op.txt ref vsense#branch xdut.xcore.vd1 xdut.xcore.vd2 xdut.xcore.cs34 xdut.xcore.cs12 xdut.xcore.x xdut.xcore.d4 @m.xdut.xcore.xm2.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+wrdata op.txt ref vsense#branch xdut.xcore.vd1 xdut.xcore.vd2 xdut.xcore.cs34 xdut.xcore.cs12 xdut.x xdut.d4 @m.xdut.xcore.xm2.msky130_fd_pr__nfet_05v0_nvt[vdsat]
 .endc
 .end

@@ -27,6 +27,7 @@ BIAS_BAND = 1e-2
 NREF = "@m.xdut.xbias.xnref.msky130_fd_pr__nfet_01v8[id]"
 INJECT = "@m.xdut.xstartup.xinject.msky130_fd_pr__pfet_01v8"
 M2_VDSAT = "@m.xdut.xcore.xm2.msky130_fd_pr__nfet_05v0_nvt[vdsat]"
+TOP = "xdut."
 CORE = "xdut.xcore."
 
 
@@ -90,7 +91,9 @@ def start_figures(folder, stem):
 # Benches
 
 def op(folder):
-    columns = ["time", "ref", "vsense#branch"] + [CORE + net for net in ("vd1", "vd2", "cs34", "cs12", "x", "d4")] + [M2_VDSAT]
+    nets = {net: CORE + net for net in ("vd1", "vd2", "cs34", "cs12")}
+    nets.update({net: TOP + net for net in ("x", "d4")})
+    columns = ["time", "ref", "vsense#branch"] + list(nets.values()) + [M2_VDSAT]
     data = table(folder, "op.txt", columns)
     time = data["time"]
     start, stop = 0.9e-3, 1.0e-3
@@ -101,8 +104,8 @@ def op(folder):
     show("vref", measure.window_mean(time, data["ref"], start, stop), 6)
     show("idd_ua", measure.window_mean(time, data["vsense#branch"], start, stop) * 1e6, 3)
     for net in ("cs12", "cs34", "x", "d4", "vd1", "vd2"):
-        show(net, measure.window_mean(time, data[CORE + net], start, stop), 4)
-    margin = data[CORE + "x"] - data[CORE + "cs12"] - data[M2_VDSAT]
+        show(net, measure.window_mean(time, data[nets[net]], start, stop), 4)
+    margin = data[nets["x"]] - data[nets["cs12"]] - data[M2_VDSAT]
     show("vds2_margin", measure.window_mean(time, margin, start, stop), 4)
 
 

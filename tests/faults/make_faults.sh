@@ -5,28 +5,28 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 mkdir -p "$work/a/spice" "$work/b/spice"
-cp "$root/spice/logbir_core.spice" "$work/a/spice/"
+cp "$root"/spice/*.spice "$work/a/spice/"
 cd "$work"
 
-# Write one patch from a sed edit of the core
+# Write one patch from a sed edit of one block
 make_patch() {
-    local out=$1 first=$2 second=$3
-    shift 3
-    cp a/spice/logbir_core.spice b/spice/
-    sed -i -E "$@" b/spice/logbir_core.spice
+    local out=$1 block=$2 first=$3 second=$4
+    shift 4
+    cp "a/spice/$block" b/spice/
+    sed -i -E "$@" "b/spice/$block"
     {
         printf '%s\n' "$first" "$second" "Written by tests/faults/make_faults.sh." ""
-        diff -u a/spice/logbir_core.spice b/spice/logbir_core.spice \
+        diff -u "a/spice/$block" "b/spice/$block" \
             | sed -E '1s#^--- ([^ \t]*).*#--- \1#; 2s#^\+\+\+ ([^ \t]*).*#+++ \1#' || true
     } > "$root/tests/faults/$out"
     echo "wrote tests/faults/$out"
 }
 
-make_patch swapped_diodes.patch \
+make_patch swapped_diodes.patch logbir_core.spice \
     "Deliberate test bug: D1 and D2 are swapped at the gates of the M3 and M4 arrays." \
     "The pair then sees the diode difference with the wrong sign, so Vref falls far below its window." \
     -e 's/^(xm3[a-o] vdd) vd1 /\1 vd2 /' -e 's/^(xm4[a-i] d4) vd2 /\1 vd1 /'
-make_patch dead_range_pin.patch \
+make_patch dead_range_pin.patch logbir_pins.spice \
     "Deliberate test bug: the range buffer's input is tied to vss instead of the cool pin." \
     "The range units then stay on in both ranges, so the cool pin changes nothing." \
     -e 's/^(xcoolinv[pn] cool_inverted) cool /\1 vss /'
