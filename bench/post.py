@@ -26,7 +26,7 @@ BIAS_BAND = 1e-2
 
 NREF = "@m.xdut.xbias.xnref.msky130_fd_pr__nfet_01v8[id]"
 INJECT = "@m.xdut.xstartup.xinject.msky130_fd_pr__pfet_01v8"
-M2_VDSAT = "@m.xdut.xcore.xm2.msky130_fd_pr__nfet_05v0_nvt[vdsat]"
+M2_VDSAT = "@m.xreplica_m2.msky130_fd_pr__nfet_05v0_nvt[vdsat]"
 TOP = "xdut."
 CORE = "xdut.xcore."
 
