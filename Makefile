@@ -3,10 +3,11 @@
 CONFIG ?= signoff/logbir.toml
 BENCH ?= op
 CORNER ?= tt
+CORES ?= 4
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all test signoff sim clean
+.PHONY: all test signoff sim crossings clean
 
 all: signoff
 
@@ -27,6 +28,10 @@ signoff: $(VENV)/stamp
 # Run one bench at one corner
 sim: $(VENV)/stamp
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run the crossings outside CI and write their record
+crossings: $(VENV)/stamp
+	python3 crossings/record.py $(CORES)
 
 clean:
 	rm -rf build spec/values.csv
