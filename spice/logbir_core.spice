@@ -168,11 +168,4 @@ xtail12o cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4
 xtail12range tail_range nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtailswitch cs12 cool_inverted tail_range vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-cwirevd1 vd1 vss 20f
-cwirevd2 vd2 vss 20f
-cwirecs34 cs34 vss 20f
-cwirecs12 cs12 vss 10f
-cwired4 d4 vss 10f
-cwirex x vss 20f
 .ends logbir_core
