@@ -5,8 +5,12 @@ BENCH ?= op
 CORNER ?= tt
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+UNITS := build/layout/units
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test signoff sim clean
+.PHONY: all test signoff sim gds layout-png clean
 
 all: signoff
 
@@ -27,6 +31,25 @@ signoff: $(VENV)/stamp
 # Run one bench at one corner
 sim: $(VENV)/stamp
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Draw the core's MOS units with the kit's Magic generators
+$(UNITS)/units.stamp: layout/logbir_core.py spice/logbir_core.spice
+	$(PYTHON_EXE) layout/logbir_core.py units
+	cd $(UNITS) && magic -dnull -noconsole -rcfile $(MAGICRC) units.tcl > magic.log 2>&1
+	@echo "magic: wrote $$(ls $(UNITS)/*.gds | wc -l) units, log in $(UNITS)/magic.log"
+	touch $@
+
+# Draw the core
+build/gds/logbir_core.gds: layout/logbir_core.py spice/logbir_core.spice $(UNITS)/units.stamp
+	$(PYTHON_EXE) layout/logbir_core.py
+
+gds: build/gds/logbir_core.gds
+
+# Write the layout view
+doc/logbir_core_layout.png: build/gds/logbir_core.gds layout/view.py
+	klayout -zz -r layout/view.py -rd gds=$< -rd png=$@
+
+layout-png: doc/logbir_core_layout.png
 
 clean:
 	rm -rf build spec/values.csv

@@ -4,19 +4,24 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
-mkdir -p "$work/a/spice" "$work/b/spice"
+mkdir -p "$work/a/spice" "$work/b/spice" "$work/a/layout" "$work/b/layout"
 cp "$root"/spice/*.spice "$work/a/spice/"
+cp "$root"/layout/*.py "$work/a/layout/"
 cd "$work"
 
-# Write one patch from a sed edit of one block
+# Write one patch from a sed edit of one file
 make_patch() {
-    local out=$1 block=$2 first=$3 second=$4
+    local out=$1 file=$2 first=$3 second=$4
     shift 4
-    cp "a/spice/$block" b/spice/
-    sed -i -E "$@" "b/spice/$block"
+    case $file in
+        *.py) file=layout/$file ;;
+        *) file=spice/$file ;;
+    esac
+    cp "a/$file" "b/$file"
+    sed -i -E "$@" "b/$file"
     {
         printf '%s\n' "$first" "$second" "Written by tests/faults/make_faults.sh." ""
-        diff -u "a/spice/$block" "b/spice/$block" \
+        diff -u "a/$file" "b/$file" \
             | sed -E '1s#^--- ([^ \t]*).*#--- \1#; 2s#^\+\+\+ ([^ \t]*).*#+++ \1#' || true
     } > "$root/tests/faults/$out"
     echo "wrote tests/faults/$out"
@@ -30,3 +35,7 @@ make_patch dead_range_pin.patch logbir_pins.spice \
     "Deliberate test bug: the range buffer's input is tied to vss instead of the cool pin." \
     "The range units then stay on in both ranges, so the cool pin changes nothing." \
     -e 's/^(xcoolinv[pn] cool_inverted) cool /\1 vss /'
+make_patch trim_bit_wire.patch logbir_core.py \
+    "Deliberate test bug: one bit 1 trim unit of the input pair's first row is wired to the bit 0 gate." \
+    "Bit 0 then switches two units and bit 1 one, which the drawn core's LVS must refuse." \
+    -e 's/^    "d43424341d",/    "d43424340d",/'

@@ -1,0 +1,508 @@
+# LOGBIR core layout
+
+import os
+import re
+import subprocess
+import sys
+from collections import namedtuple
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NETLIST = os.path.join(ROOT, "spice", "logbir_core.spice")
+UNIT_FOLDER = os.path.join(ROOT, "build", "layout", "units")
+OUTPUT = os.path.join(ROOT, "build", "gds", "logbir_core.gds")
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_LIBRARY = os.path.join(PDK_ROOT, "sky130A", "libs.ref", "sky130_fd_pr", "gds", "sky130_fd_pr.gds")
+PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
+
+# Units of the schematic
+Unit = namedtuple("Unit", "flavour width length count pattern")
+SOURCE = Unit("pfet_01v8", 4, 8, 11, r"xsource\d+")
+M3 = Unit("nfet_01v8_lvt", 7.1, 16, 15, r"xm3[a-z]")
+M4 = Unit("nfet_01v8_lvt", 7, 16, 9, r"xm4[a-z]")
+TRIM = Unit("nfet_01v8_lvt", 1.99, 16, 31, r"xm4trim\d[a-z]?")
+TAIL_INPUT = Unit("nfet_01v8", 2, 8, 4, r"xtail34[a-z]")
+TAIL_OUTPUT = Unit("nfet_01v8", 2, 8, 15, r"xtail12[a-z]")
+TAIL_RANGE = Unit("nfet_01v8", 2, 8, 1, r"xtail12range")
+TAIL_SWITCH = Unit("nfet_01v8", 1, 0.5, 1, r"xtailswitch")
+MIRROR_DIODE = Unit("pfet_01v8_lvt", 0.7, 20, 4, r"xmirror[0-3]")
+MIRROR_OUTPUT = Unit("pfet_01v8_lvt", 0.7, 20, 15, r"xmirror(?:[4-9]|1[0-79])")
+MIRROR_RANGE = Unit("pfet_01v8_lvt", 0.7, 20, 1, r"xmirror18")
+SWITCH_P = Unit("pfet_01v8_lvt", 1, 0.35, 1, r"xmirrorswitchp")
+SWITCH_N = Unit("nfet_01v8_lvt", 1, 0.15, 1, r"xmirrorswitchn")
+M1 = Unit("nfet_05v0_nvt", 2, 16, 2, r"xm1b?")
+M2 = Unit("nfet_05v0_nvt", 2, 16, 4, r"xm2[b-d]?")
+DRIVER_P = Unit("pfet_01v8_lvt", 0.42, 0.35, 5, r"xtrimgatep\d")
+DRIVER_N = Unit("nfet_01v8", 0.42, 0.5, 5, r"xtrimgaten\d")
+DIODE = Unit("pnp_05v5_W3p40L3p40", 3.4, 3.4, 2, r"xd[12]")
+UNITS = [SOURCE, M3, M4, TRIM, TAIL_INPUT, TAIL_OUTPUT, TAIL_RANGE, TAIL_SWITCH,
+         MIRROR_DIODE, MIRROR_OUTPUT, MIRROR_RANGE, SWITCH_P, SWITCH_N, M1, M2,
+         DRIVER_P, DRIVER_N, DIODE]
+TRIM_BITS = 5
+
+# Placement patterns
+# Each letter is one unit, d a shorted dummy. Every array is point symmetric about its centre
+# except where a group has an odd count, whose odd unit sits next to the centre.
+PAIR_ROWS = [
+    "d43424341d",
+    "d34240434d",
+    "dabaabaabd",
+    "dababaabad",
+    "dbaabaabad",
+    "d434d4243d",
+    "d14342434d",
+]
+DIODE_ROW = "dABd"
+SOURCE_ROW = "dsssssTsssssd"
+M12_ROW = "dBABBABd"
+TAIL_ROWS = ["dooiorooiood", "dooiooooiood"]
+MIRROR_ROWS = ["dooaood", "doaRood", "doooaod", "dooaoodS"]
+DRIVER_P_ROW = "01234"
+SMALL_N_ROW = "01234nt"
+
+# Process grid and spacings in nm
+GRID = 5
+GAP = 400
+PITCH = 600
+TRACK = 300
+STUB = 260
+CLEAR = 500
+SPINE_PITCH = 1000
+SPINE_WIDTH = 500
+PAD = 500
+
+# Layers
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+HVI = (75, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+MET3_PIN = (70, 16)
+
+PORTS = ["vdd", "vss", "vref", "x", "d4", "pbias", "nbias", "cool_buffered", "cool_inverted",
+         "trim4_buffered", "trim3_buffered", "trim2_buffered", "trim1_buffered", "trim0_buffered"]
+INNER = ["vd1", "vd2", "cs34", "cs12", "gate0", "gate1", "gate2", "gate3", "gate4",
+         "mirror_range", "tail_range"]
+LABELLED = PORTS + ["vd1", "vd2", "cs34", "cs12"]
+
+
+def say(text):
+    print("logbir_core: " + text, flush=True)
+
+
+def fail(text):
+    sys.exit("logbir_core: " + text)
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+# Netlist check
+def read_netlist():
+    devices = {}
+    for line in open(NETLIST):
+        fields = line.split()
+        if not fields or not fields[0].startswith("x"):
+            continue
+        model = next(f for f in fields if f.startswith("sky130_fd_pr__"))
+        parameters = dict(f.split("=") for f in fields if "=" in f)
+        devices[fields[0]] = (model[len("sky130_fd_pr__"):], parameters)
+    return devices
+
+
+def check_netlist():
+    devices = read_netlist()
+    claimed = set()
+    for unit in UNITS:
+        names = [n for n in devices if re.fullmatch(unit.pattern, n)]
+        if len(names) != unit.count:
+            fail("%d instances match %s in the netlist, the layout has %d; update the unit constants"
+                 % (len(names), unit.pattern, unit.count))
+        for name in names:
+            flavour, parameters = devices[name]
+            if flavour != unit.flavour:
+                fail("%s is %s in the netlist, the layout draws %s" % (name, flavour, unit.flavour))
+            if flavour.startswith("pnp"):
+                continue
+            width, length = float(parameters["w"]), float(parameters["l"])
+            if abs(width - unit.width) > 1e-6 or abs(length - unit.length) > 1e-6:
+                fail("%s is W %g L %g in the netlist, the layout draws W %g L %g"
+                     % (name, width, length, unit.width, unit.length))
+        claimed.update(names)
+    for bit in range(TRIM_BITS):
+        count = len([n for n in devices if re.fullmatch(r"xm4trim%d[a-z]?" % bit, n)])
+        if count != 2 ** bit:
+            fail("trim bit %d has %d units in the netlist, the layout draws %d" % (bit, count, 2 ** bit))
+    unknown = sorted(set(devices) - claimed)
+    if unknown:
+        fail("the layout draws no unit for " + ", ".join(unknown))
+    say("unit constants agree with %s (%d devices)" % (os.path.relpath(NETLIST, ROOT), len(devices)))
+
+
+# Magic unit script
+def cell_name(unit):
+    return "logbir_%s_w%s_l%s" % (unit.flavour, ("%g" % unit.width).replace(".", "p"),
+                                  ("%g" % unit.length).replace(".", "p"))
+
+
+def mos_units():
+    seen = {}
+    for unit in UNITS:
+        if not unit.flavour.startswith("pnp"):
+            seen.setdefault(cell_name(unit), unit)
+    return seen
+
+
+def write_unit_script():
+    os.makedirs(UNIT_FOLDER, exist_ok=True)
+    lines = []
+    for name, unit in sorted(mos_units().items()):
+        lines += [
+            "set p [sky130::sky130_fd_pr__%s_defaults]" % unit.flavour,
+            "dict set p w %g" % unit.width,
+            "dict set p l %g" % unit.length,
+            "dict set p nf 1",
+            "dict set p guard 1",
+            "dict set p botc 0",
+            "load %s" % name,
+            "box 0 0 0 0",
+            "sky130::sky130_fd_pr__%s_draw $p" % unit.flavour,
+            "gds write %s.gds" % name,
+        ]
+    lines.append("quit -noprompt")
+    path = os.path.join(UNIT_FOLDER, "units.tcl")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    say("wrote %s for %d units" % (os.path.relpath(path, ROOT), len(mos_units())))
+
+
+# Drawing helpers
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("logbir_core")
+        self.spines = {}
+        self.spine_rows = []
+
+    def layer(self, pair):
+        return self.layout.layer(*pair)
+
+    def box(self, pair, left, bottom, right, top, cell=None):
+        for value in (left, bottom, right, top):
+            if value % GRID:
+                fail("off-grid vertex %d on layer %s" % (value, pair))
+        (cell or self.top).shapes(self.layer(pair)).insert(db.Box(left, bottom, right, top))
+
+    def centred(self, pair, x, y, width, height, cell=None):
+        self.box(pair, x - width // 2, y - height // 2, x + width // 2, y + height // 2, cell)
+
+    def via1(self, x, y):
+        self.centred(MET1, x, y, 260, 320)
+        self.centred(VIA1, x, y, 150, 150)
+        self.centred(MET2, x, y, 320, 260)
+
+    def via2(self, x, y):
+        self.centred(MET2, x, y, 400, 400)
+        self.centred(VIA2, x, y, 200, 200)
+        self.centred(MET3, x, y, 400, 400)
+
+    def mcon(self, x, y):
+        self.centred(LI, x, y, 330, 330)
+        self.centred(MCON, x, y, 170, 170)
+        self.centred(MET1, x, y, 330, 330)
+
+
+# Unit geometry
+Part = namedtuple("Part", "cell box reference down up ring")
+
+
+def read_cell(drawing, path, name):
+    scratch = db.Layout()
+    scratch.read(path)
+    source = scratch.cell(name)
+    if source is None:
+        fail("%s holds no cell %s" % (path, name))
+    target = drawing.layout.create_cell(name)
+    target.copy_tree(source)
+    return target
+
+
+def shapes(drawing, cell, pair):
+    return [s.box for s in cell.shapes(drawing.layer(pair)).each() if s.is_box()]
+
+
+def mos_part(drawing, cell):
+    metal = sorted(shapes(drawing, cell, MET1), key=lambda b: b.top)
+    strips = sorted(metal[:-1], key=lambda b: b.left)
+    gates = metal[-1:]
+    if len(strips) != 2 or len(gates) != 1:
+        fail("%s has %d contact strips and %d gate strips, expected 2 and 1"
+             % (cell.name, len(strips), len(gates)))
+    ring = min(shapes(drawing, cell, LI), key=lambda b: b.bottom)
+    gate = gates[0]
+    down = [(strips[0].center().x, strips[0].bottom, 0), (strips[1].center().x, strips[1].bottom, 2)]
+    up = [(gate.center().x, gate.top, 1)]
+    return Part(cell, cell.bbox(), ring.bottom, down, up, (ring.left, ring.bottom, ring.right, ring.top))
+
+
+def diode_part(drawing):
+    cell = read_cell(drawing, KIT_LIBRARY, PNP_CELL)
+    wrapper = drawing.layout.create_cell("logbir_diode")
+    wrapper.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    # Contact the collector and base rings, which are li1 only
+    side, outer, inner, middle, opening = 6700, 130, 1305, 3350, 1100
+    metal = db.Region(db.Box(outer, outer, side - outer, side - outer))
+    metal -= db.Region(db.Box(inner, inner, side - inner, side - inner))
+    metal -= db.Region(db.Box(middle - opening // 2, 0, middle + opening // 2, inner))
+    metal += db.Region(db.Box(middle - 250, 0, middle + 250, 1825))
+    wrapper.shapes(drawing.layer(MET1)).insert(metal.merged())
+    for ring in (380, 1125):
+        for index in range(9):
+            along = 1600 + index * 420
+            for x, y in [(along, side - ring), (ring, along), (side - ring, along)]:
+                drawing.centred(MCON, x, y, 170, 170, wrapper)
+            if abs(along - middle) > opening // 2 + 200:
+                drawing.centred(MCON, along, ring, 170, 170, wrapper)
+    # Keep the ring's lead apart from the emitter lead
+    down = [(middle, 0, "emitter"), (400, outer, "ring")]
+    return Part(wrapper, wrapper.bbox(), 0, down, [], None)
+
+
+# Rows
+RowUnit = namedtuple("RowUnit", "part nets")
+
+
+class Row:
+    def __init__(self, units, ring_net=None, well=None, thick=False):
+        self.units = units
+        self.ring_net = ring_net
+        self.well = well
+        self.thick = thick
+
+
+def draw_row(drawing, row, base, left):
+    down_nets = []
+    up_nets = []
+    for unit in row.units:
+        for _, _, terminal in unit.part.down:
+            net = unit.nets[terminal]
+            if net not in down_nets:
+                down_nets.append(net)
+        for _, _, terminal in unit.part.up:
+            net = unit.nets[terminal]
+            if net not in up_nets:
+                up_nets.append(net)
+    down_nets.sort(key=spine_order)
+    up_nets.sort(key=spine_order)
+
+    # Place the bottom tracks
+    down_tracks = {net: base + PITCH // 2 + index * PITCH for index, net in enumerate(down_nets)}
+    channel_top = base + len(down_nets) * PITCH
+    lowest = min(u.part.box.bottom - u.part.reference for u in row.units)
+    reference = snap(channel_top + CLEAR - lowest)
+
+    # Place the units
+    x = left + 1500 if row.ring_net else left
+    placed = []
+    for unit in row.units:
+        origin_x = x - unit.part.box.left
+        drawing.top.insert(db.CellInstArray(unit.part.cell.cell_index(),
+                                            db.Trans(origin_x, reference - unit.part.reference)))
+        placed.append((unit, origin_x))
+        x += unit.part.box.width() + GAP
+    right = x - GAP
+    highest = max(u.part.box.top - u.part.reference for u in row.units) + reference
+    up_tracks = {net: snap(highest + CLEAR + PITCH // 2 + index * PITCH) for index, net in enumerate(up_nets)}
+    top = highest + CLEAR + len(up_nets) * PITCH
+
+    # Drop the contact leads onto their tracks
+    ends = {}
+    for unit, origin_x in placed:
+        offset_y = reference - unit.part.reference
+        for pin_x, pin_y, terminal in unit.part.down:
+            net = unit.nets[terminal]
+            track = down_tracks[net]
+            drawing.box(MET1, origin_x + pin_x - STUB // 2, track - 160, origin_x + pin_x + STUB // 2,
+                        offset_y + pin_y + 100)
+            drawing.via1(origin_x + pin_x, track)
+            ends[net] = max(ends.get(net, 0), origin_x + pin_x + 300)
+        for pin_x, pin_y, terminal in unit.part.up:
+            net = unit.nets[terminal]
+            track = up_tracks[net]
+            drawing.box(MET1, origin_x + pin_x - STUB // 2, offset_y + pin_y - 100,
+                        origin_x + pin_x + STUB // 2, track + 160)
+            drawing.via1(origin_x + pin_x, track)
+            ends[net] = max(ends.get(net, 0), origin_x + pin_x + 300)
+
+    # Run the tracks to their spines
+    for tracks in (down_tracks, up_tracks):
+        for net, y in tracks.items():
+            spine = drawing.spines[net]
+            drawing.box(MET2, spine - 200, y - TRACK // 2, ends[net], y + TRACK // 2)
+            drawing.via2(spine, y)
+
+    # Tie the guard rings
+    if row.ring_net:
+        ring_bottom = reference
+        ring_top = reference + (row.units[0].part.ring[3] - row.units[0].part.ring[1])
+        ring_y = (ring_bottom + ring_top) // 2
+        drawing.box(LI, left + 1000 - 165, ring_bottom, right, ring_top)
+        drawing.mcon(left + 1000, ring_y)
+        drawing.via1(left + 1000, ring_y)
+        spine = drawing.spines[row.ring_net]
+        drawing.box(MET2, spine - 200, ring_y - TRACK // 2, left + 1000, ring_y + TRACK // 2)
+        drawing.via2(spine, ring_y)
+
+    # Cover the row's wells and thick oxide
+    unit_bottom = min(u.part.box.bottom - u.part.reference for u in row.units) + reference
+    first = placed[0][1] + row.units[0].part.box.left
+    if row.well:
+        drawing.box(NWELL, first, unit_bottom, right, highest)
+    if row.thick:
+        drawing.box(HVI, first, unit_bottom, right, highest)
+    return top, right
+
+
+def spine_order(net):
+    return SPINES.index(net)
+
+
+SPINES = ["vss", "vdd"] + [n for n in PORTS if n not in ("vss", "vdd")] + INNER
+
+
+def draw():
+    drawing = Drawing()
+    parts = {}
+    for name in mos_units():
+        path = os.path.join(UNIT_FOLDER, name + ".gds")
+        if not os.path.exists(path):
+            fail("missing Magic unit %s; run make gds" % os.path.relpath(path, ROOT))
+        parts[name] = mos_part(drawing, read_cell(drawing, path, name))
+    say("read %d Magic units" % len(parts))
+    diode = diode_part(drawing)
+
+    def mos(unit, gate, drain, source):
+        return RowUnit(parts[cell_name(unit)], {0: drain, 1: gate, 2: source})
+
+    def dummy(unit, rail="vss"):
+        return mos(unit, rail, rail, rail)
+
+    rows = []
+
+    # Diode pair
+    letters = {"A": "vd1", "B": "vd2", "d": "vss"}
+    rows.append(Row([RowUnit(diode, {"emitter": letters[c], "ring": "vss"}) for c in DIODE_ROW]))
+
+    # Diode sources
+    units = []
+    for c in SOURCE_ROW:
+        units.append({"d": dummy(SOURCE, "vdd"), "s": mos(SOURCE, "pbias", "vd1", "vdd"),
+                      "T": mos(SOURCE, "pbias", "vd2", "vdd")}[c])
+    rows.append(Row(units, "vdd", well=True))
+
+    # Trim gate drivers
+    rows.append(Row([mos(DRIVER_P, "trim%s_buffered" % c, "gate" + c, "vd2") for c in DRIVER_P_ROW],
+                    "vd2", well=True))
+    units = []
+    for c in SMALL_N_ROW:
+        if c.isdigit():
+            units.append(mos(DRIVER_N, "trim%s_buffered" % c, "gate" + c, "vss"))
+        elif c == "n":
+            units.append(mos(SWITCH_N, "cool_inverted", "x", "mirror_range"))
+        else:
+            units.append(mos(TAIL_SWITCH, "cool_inverted", "cs12", "tail_range"))
+    rows.append(Row(units, "vss"))
+
+    # Input pair with trim units
+    for pattern in PAIR_ROWS:
+        pattern = pattern.replace(" ", "")
+        wide = "a" in pattern
+        units = []
+        for c in pattern:
+            if c == "d":
+                units.append(dummy(M3 if wide else TRIM))
+            elif c == "a":
+                units.append(mos(M3, "vd1", "vdd", "cs34"))
+            elif c == "b":
+                units.append(mos(M4, "vd2", "d4", "cs34"))
+            else:
+                units.append(mos(TRIM, "gate" + c, "d4", "cs34"))
+        rows.append(Row(units, "vss"))
+
+    # Output pair
+    units = []
+    for c in M12_ROW:
+        units.append({"d": dummy(M1), "A": mos(M1, "vref", "vdd", "cs12"),
+                      "B": mos(M2, "vd2", "x", "cs12")}[c])
+    rows.append(Row(units, "vss", thick=True))
+
+    # Tails
+    for pattern in TAIL_ROWS:
+        units = []
+        for c in pattern:
+            units.append({"d": dummy(TAIL_OUTPUT), "i": mos(TAIL_INPUT, "nbias", "cs34", "vss"),
+                          "o": mos(TAIL_OUTPUT, "nbias", "cs12", "vss"),
+                          "r": mos(TAIL_RANGE, "nbias", "tail_range", "vss")}[c])
+        rows.append(Row(units, "vss"))
+
+    # G mirror
+    for pattern in MIRROR_ROWS:
+        units = []
+        for c in pattern:
+            units.append({"d": dummy(MIRROR_OUTPUT, "vdd"), "a": mos(MIRROR_DIODE, "d4", "d4", "vdd"),
+                          "o": mos(MIRROR_OUTPUT, "d4", "x", "vdd"),
+                          "R": mos(MIRROR_RANGE, "d4", "mirror_range", "vdd"),
+                          "S": mos(SWITCH_P, "cool_buffered", "x", "mirror_range")}[c])
+        rows.append(Row(units, "vdd", well=True))
+
+    # Lay out the spines
+    left = 0
+    for index, net in enumerate(SPINES):
+        drawing.spines[net] = left + SPINE_PITCH // 2 + index * SPINE_PITCH
+    array_left = len(SPINES) * SPINE_PITCH + 1000
+
+    # Stack the rows
+    y = 0
+    widest = 0
+    for number, row in enumerate(rows):
+        y, right = draw_row(drawing, row, y + 1000, array_left)
+        widest = max(widest, right)
+        say("row %d: %d units, top at %.3f um" % (number + 1, len(row.units), y / 1000))
+    height = y + 1000
+
+    # Draw and label the spines
+    for net, x in drawing.spines.items():
+        drawing.box(MET3, x - SPINE_WIDTH // 2, 0, x + SPINE_WIDTH // 2, height)
+        if net in LABELLED:
+            drawing.top.shapes(drawing.layer(MET3_LABEL)).insert(db.Text(net, db.Trans(x, height // 2)))
+    say("core is %.3f um by %.3f um" % (widest / 1000, height / 1000))
+
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    drawing.layout.write(OUTPUT)
+    say("wrote " + os.path.relpath(OUTPUT, ROOT))
+
+
+def main():
+    check_netlist()
+    if sys.argv[1:] == ["units"]:
+        write_unit_script()
+    elif not sys.argv[1:]:
+        draw()
+    else:
+        fail("usage: logbir_core.py [units]")
+
+
+if __name__ == "__main__":
+    main()
