@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from collections import namedtuple
 
@@ -42,8 +41,9 @@ UNITS = [SOURCE, M3, M4, TRIM, TAIL_INPUT, TAIL_OUTPUT, TAIL_RANGE, TAIL_SWITCH,
 TRIM_BITS = 5
 
 # Placement patterns
-# Each letter is one unit, d a shorted dummy. Every array is point symmetric about its centre
-# except where a group has an odd count, whose odd unit sits next to the centre.
+# Each letter is one unit and d a shorted dummy. Every array is point symmetric about its centre,
+# except that a group of odd count puts its odd unit next to the centre.
+# Input pair: a M3, b M4, digits the M4 trim bits
 PAIR_ROWS = [
     "d43424341d",
     "d34240434d",
@@ -53,13 +53,19 @@ PAIR_ROWS = [
     "d434d4243d",
     "d14342434d",
 ]
-DIODE_ROW = "dABd"
-SOURCE_ROW = "dsssssTsssssd"
-M12_ROW = "dBABBABd"
+# Diodes: A D1, B D2
+DIODE_ROWS = ["dABd"]
+# Diode sources: s D1's, T D2's
+SOURCE_ROWS = ["dsssssTsssssd"]
+# Output pair: A M1, B M2
+OUTPUT_ROWS = ["dBABBABd"]
+# Tails: i input, o output, r output range unit
 TAIL_ROWS = ["dooiorooiood", "dooiooooiood"]
+# G mirror: a diode, o output, R range unit, S range switch
 MIRROR_ROWS = ["dooaood", "doaRood", "doooaod", "dooaoodS"]
-DRIVER_P_ROW = "01234"
-SMALL_N_ROW = "01234nt"
+# Trim gate drivers and range switches: digits the trim bits, n mirror switch, t tail switch
+DRIVER_P_ROWS = ["01234"]
+DRIVER_N_ROWS = ["01234nt"]
 
 # Process grid and spacings in nm
 GRID = 5
@@ -70,14 +76,9 @@ STUB = 260
 CLEAR = 500
 SPINE_PITCH = 1000
 SPINE_WIDTH = 500
-PAD = 500
 
 # Layers
 NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
 HVI = (75, 20)
 LI = (67, 20)
 MCON = (67, 44)
@@ -87,7 +88,6 @@ MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
 MET3_LABEL = (70, 5)
-MET3_PIN = (70, 16)
 
 PORTS = ["vdd", "vss", "vref", "x", "d4", "pbias", "nbias", "cool_buffered", "cool_inverted",
          "trim4_buffered", "trim3_buffered", "trim2_buffered", "trim1_buffered", "trim0_buffered"]
@@ -194,7 +194,6 @@ class Drawing:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("logbir_core")
         self.spines = {}
-        self.spine_rows = []
 
     def layer(self, pair):
         return self.layout.layer(*pair)
@@ -275,17 +274,17 @@ def diode_part(drawing):
                 drawing.centred(MCON, x, y, 170, 170, wrapper)
             if abs(along - middle) > opening // 2 + 200:
                 drawing.centred(MCON, along, ring, 170, 170, wrapper)
-    # Keep the ring's lead apart from the emitter lead
+    # Lead the emitter and the rings down
     down = [(middle, 0, "emitter"), (400, outer, "ring")]
     return Part(wrapper, wrapper.bbox(), 0, down, [], None)
 
 
 # Rows
-RowUnit = namedtuple("RowUnit", "part nets")
+RowUnit = namedtuple("RowUnit", "part nets unit letter")
 
 
 class Row:
-    def __init__(self, units, ring_net=None, well=None, thick=False):
+    def __init__(self, units, ring_net=None, well=False, thick=False):
         self.units = units
         self.ring_net = ring_net
         self.well = well
@@ -362,8 +361,14 @@ def draw_row(drawing, row, base, left):
         drawing.mcon(left + 1000, ring_y)
         drawing.via1(left + 1000, ring_y)
         spine = drawing.spines[row.ring_net]
-        drawing.box(MET2, spine - 200, ring_y - TRACK // 2, left + 1000, ring_y + TRACK // 2)
+        drawing.box(MET2, spine - 200, ring_y - TRACK // 2, right, ring_y + TRACK // 2)
         drawing.via2(spine, ring_y)
+        # Strap the rings on met2 in every gap, since li1 alone is kilohms along a row
+        for (unit, origin_x), (after, after_x) in zip(placed, placed[1:]):
+            gap = snap((origin_x + unit.part.ring[2] + after_x + after.part.ring[0]) / 2)
+            drawing.centred(MCON, gap, ring_y, 170, 170)
+            drawing.centred(MET1, gap, ring_y, 320, 320)
+            drawing.via1(gap, ring_y)
 
     # Cover the row's wells and thick oxide
     unit_bottom = min(u.part.box.bottom - u.part.reference for u in row.units) + reference
@@ -382,6 +387,21 @@ def spine_order(net):
 SPINES = ["vss", "vdd"] + [n for n in PORTS if n not in ("vss", "vdd")] + INNER
 
 
+def check_patterns(rows):
+    placed = [u for row in rows for u in row.units if u.unit]
+    for unit in UNITS:
+        count = len([u for u in placed if u.unit is unit])
+        if count != unit.count:
+            fail("the patterns place %d units matching %s, the constants say %d"
+                 % (count, unit.pattern, unit.count))
+    for bit in range(TRIM_BITS):
+        count = len([u for u in placed if u.unit is TRIM and u.letter == str(bit)])
+        if count != 2 ** bit:
+            fail("the patterns place %d units of trim bit %d, it needs %d" % (count, bit, 2 ** bit))
+    say("patterns place %d units and %d dummies"
+        % (len(placed), sum(len(row.units) for row in rows) - len(placed)))
+
+
 def draw():
     drawing = Drawing()
     parts = {}
@@ -391,81 +411,69 @@ def draw():
             fail("missing Magic unit %s; run make gds" % os.path.relpath(path, ROOT))
         parts[name] = mos_part(drawing, read_cell(drawing, path, name))
     say("read %d Magic units" % len(parts))
-    diode = diode_part(drawing)
 
     def mos(unit, gate, drain, source):
-        return RowUnit(parts[cell_name(unit)], {0: drain, 1: gate, 2: source})
+        return RowUnit(parts[cell_name(unit)], {0: drain, 1: gate, 2: source}, unit, None)
 
     def dummy(unit, rail="vss"):
-        return mos(unit, rail, rail, rail)
+        return RowUnit(parts[cell_name(unit)], {0: rail, 1: rail, 2: rail}, None, None)
+
+    def array(patterns, table, ring=None, well=False, thick=False):
+        for pattern in patterns:
+            units = [table[letter]._replace(letter=letter) for letter in pattern]
+            rows.append(Row(units, ring, well, thick))
 
     rows = []
-
-    # Diode pair
-    letters = {"A": "vd1", "B": "vd2", "d": "vss"}
-    rows.append(Row([RowUnit(diode, {"emitter": letters[c], "ring": "vss"}) for c in DIODE_ROW]))
-
-    # Diode sources
-    units = []
-    for c in SOURCE_ROW:
-        units.append({"d": dummy(SOURCE, "vdd"), "s": mos(SOURCE, "pbias", "vd1", "vdd"),
-                      "T": mos(SOURCE, "pbias", "vd2", "vdd")}[c])
-    rows.append(Row(units, "vdd", well=True))
-
-    # Trim gate drivers
-    rows.append(Row([mos(DRIVER_P, "trim%s_buffered" % c, "gate" + c, "vd2") for c in DRIVER_P_ROW],
-                    "vd2", well=True))
-    units = []
-    for c in SMALL_N_ROW:
-        if c.isdigit():
-            units.append(mos(DRIVER_N, "trim%s_buffered" % c, "gate" + c, "vss"))
-        elif c == "n":
-            units.append(mos(SWITCH_N, "cool_inverted", "x", "mirror_range"))
-        else:
-            units.append(mos(TAIL_SWITCH, "cool_inverted", "cs12", "tail_range"))
-    rows.append(Row(units, "vss"))
-
-    # Input pair with trim units
+    diode = diode_part(drawing)
+    array(DIODE_ROWS, {
+        "A": RowUnit(diode, {"emitter": "vd1", "ring": "vss"}, DIODE, None),
+        "B": RowUnit(diode, {"emitter": "vd2", "ring": "vss"}, DIODE, None),
+        "d": RowUnit(diode, {"emitter": "vss", "ring": "vss"}, None, None)})
+    array(SOURCE_ROWS, {
+        "s": mos(SOURCE, "pbias", "vd1", "vdd"),
+        "T": mos(SOURCE, "pbias", "vd2", "vdd"),
+        "d": dummy(SOURCE, "vdd")}, "vdd", well=True)
+    array(DRIVER_P_ROWS, {
+        "0": mos(DRIVER_P, "trim0_buffered", "gate0", "vd2"),
+        "1": mos(DRIVER_P, "trim1_buffered", "gate1", "vd2"),
+        "2": mos(DRIVER_P, "trim2_buffered", "gate2", "vd2"),
+        "3": mos(DRIVER_P, "trim3_buffered", "gate3", "vd2"),
+        "4": mos(DRIVER_P, "trim4_buffered", "gate4", "vd2")}, "vd2", well=True)
+    array(DRIVER_N_ROWS, {
+        "0": mos(DRIVER_N, "trim0_buffered", "gate0", "vss"),
+        "1": mos(DRIVER_N, "trim1_buffered", "gate1", "vss"),
+        "2": mos(DRIVER_N, "trim2_buffered", "gate2", "vss"),
+        "3": mos(DRIVER_N, "trim3_buffered", "gate3", "vss"),
+        "4": mos(DRIVER_N, "trim4_buffered", "gate4", "vss"),
+        "n": mos(SWITCH_N, "cool_inverted", "x", "mirror_range"),
+        "t": mos(TAIL_SWITCH, "cool_inverted", "cs12", "tail_range")}, "vss")
+    # Give the trim rows dummies of their own size and the M3 and M4 rows dummies of M3's
+    pair = {
+        "a": mos(M3, "vd1", "vdd", "cs34"),
+        "b": mos(M4, "vd2", "d4", "cs34"),
+        "0": mos(TRIM, "gate0", "d4", "cs34"),
+        "1": mos(TRIM, "gate1", "d4", "cs34"),
+        "2": mos(TRIM, "gate2", "d4", "cs34"),
+        "3": mos(TRIM, "gate3", "d4", "cs34"),
+        "4": mos(TRIM, "gate4", "d4", "cs34")}
     for pattern in PAIR_ROWS:
-        pattern = pattern.replace(" ", "")
-        wide = "a" in pattern
-        units = []
-        for c in pattern:
-            if c == "d":
-                units.append(dummy(M3 if wide else TRIM))
-            elif c == "a":
-                units.append(mos(M3, "vd1", "vdd", "cs34"))
-            elif c == "b":
-                units.append(mos(M4, "vd2", "d4", "cs34"))
-            else:
-                units.append(mos(TRIM, "gate" + c, "d4", "cs34"))
-        rows.append(Row(units, "vss"))
-
-    # Output pair
-    units = []
-    for c in M12_ROW:
-        units.append({"d": dummy(M1), "A": mos(M1, "vref", "vdd", "cs12"),
-                      "B": mos(M2, "vd2", "x", "cs12")}[c])
-    rows.append(Row(units, "vss", thick=True))
-
-    # Tails
-    for pattern in TAIL_ROWS:
-        units = []
-        for c in pattern:
-            units.append({"d": dummy(TAIL_OUTPUT), "i": mos(TAIL_INPUT, "nbias", "cs34", "vss"),
-                          "o": mos(TAIL_OUTPUT, "nbias", "cs12", "vss"),
-                          "r": mos(TAIL_RANGE, "nbias", "tail_range", "vss")}[c])
-        rows.append(Row(units, "vss"))
-
-    # G mirror
-    for pattern in MIRROR_ROWS:
-        units = []
-        for c in pattern:
-            units.append({"d": dummy(MIRROR_OUTPUT, "vdd"), "a": mos(MIRROR_DIODE, "d4", "d4", "vdd"),
-                          "o": mos(MIRROR_OUTPUT, "d4", "x", "vdd"),
-                          "R": mos(MIRROR_RANGE, "d4", "mirror_range", "vdd"),
-                          "S": mos(SWITCH_P, "cool_buffered", "x", "mirror_range")}[c])
-        rows.append(Row(units, "vdd", well=True))
+        array([pattern], dict(pair, d=dummy(M3 if "a" in pattern else TRIM)), "vss")
+    array(OUTPUT_ROWS, {
+        "A": mos(M1, "vref", "vdd", "cs12"),
+        "B": mos(M2, "vd2", "x", "cs12"),
+        "d": dummy(M1)}, "vss", thick=True)
+    array(TAIL_ROWS, {
+        "i": mos(TAIL_INPUT, "nbias", "cs34", "vss"),
+        "o": mos(TAIL_OUTPUT, "nbias", "cs12", "vss"),
+        "r": mos(TAIL_RANGE, "nbias", "tail_range", "vss"),
+        "d": dummy(TAIL_OUTPUT)}, "vss")
+    array(MIRROR_ROWS, {
+        "a": mos(MIRROR_DIODE, "d4", "d4", "vdd"),
+        "o": mos(MIRROR_OUTPUT, "d4", "x", "vdd"),
+        "R": mos(MIRROR_RANGE, "d4", "mirror_range", "vdd"),
+        "S": mos(SWITCH_P, "cool_buffered", "x", "mirror_range"),
+        "d": dummy(MIRROR_OUTPUT, "vdd")}, "vdd", well=True)
+    check_patterns(rows)
 
     # Lay out the spines
     left = 0

@@ -35,7 +35,7 @@ make_patch dead_range_pin.patch logbir_pins.spice \
     "Deliberate test bug: the range buffer's input is tied to vss instead of the cool pin." \
     "The range units then stay on in both ranges, so the cool pin changes nothing." \
     -e 's/^(xcoolinv[pn] cool_inverted) cool /\1 vss /'
-make_patch trim_bit_wire.patch logbir_core.py \
-    "Deliberate test bug: one bit 1 trim unit of the input pair's first row is wired to the bit 0 gate." \
-    "Bit 0 then switches two units and bit 1 one, which the drawn core's LVS must refuse." \
-    -e 's/^    "d43424341d",/    "d43424340d",/'
+make_patch exchanged_trim_gates.patch logbir_core.py \
+    "Deliberate test bug: the gate wires of trim bits 3 and 4 are exchanged in the input pair's letter table." \
+    "Gate 3 then drives the sixteen bit 4 units and gate 4 the eight bit 3 units, which the core's LVS must refuse." \
+    -e 's/^(        "3": mos\(TRIM, )"gate3"/\1"gate4"/' -e 's/^(        "4": mos\(TRIM, )"gate4"/\1"gate3"/'
