@@ -180,6 +180,33 @@ def settle_time(time, value, final, tolerance, start):
     return float(max(crossing, start) - start)
 
 
+def peak_above(time, value, final, start):
+    # Return the largest excursion of value above final from start on, or 0 when it stays below.
+    t = np.asarray(time, dtype=float)
+    v = np.asarray(value, dtype=float)
+    if t.shape != v.shape or len(t) < 2:
+        raise MeasureError("peak: time and value differ in shape or are too short")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("peak: time is not increasing")
+    if not (t[0] <= start < t[-1]):
+        raise MeasureError(f"peak: start {start:g} lies outside the run {t[0]:g} to {t[-1]:g}")
+    if not math.isfinite(final):
+        raise MeasureError(f"peak: final value {final} is not a number")
+    return float(max(0.0, np.max(v[t >= start]) - final))
+
+
+def agrees(point, settled, absolute=None, relative=None):
+    # True when an operating-point value lies within the given band of the settled value.
+    if (absolute is None) == (relative is None):
+        raise MeasureError("agreement: give exactly one of absolute and relative")
+    if not (math.isfinite(point) and math.isfinite(settled)):
+        raise MeasureError(f"agreement: {point} or {settled} is not a number")
+    band = absolute if absolute is not None else relative * abs(settled)
+    if band <= 0:
+        raise MeasureError("agreement: band is zero")
+    return abs(point - settled) <= band
+
+
 def established(end, final, tolerance, floor):
     # True when the run ends within tolerance of its final value and that value reaches floor.
     return abs(end - final) <= tolerance * abs(final) and final >= floor

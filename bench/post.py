@@ -17,6 +17,8 @@ BIAS_DRIFT = 1e-9
 INJECT_DRIFT = 50e-12
 OP_AGREEMENT = 0.1e-3
 NOISE_AGREEMENT = 0.02
+UNAIDED_REF = 1e-3
+UNAIDED_BIAS = 1e-2
 
 # A dead bias carries picoamperes and leaves Vref near VD2 or below. A live one carries
 # about I_B = 0.5 uA with Vref above 1.05 V at every corner, so these floors tell them apart.
@@ -115,6 +117,7 @@ def startup(folder):
     if not started:
         raise MeasureError("no start-up, so settle_us and residual_pct are not measured")
     show("settle_us", measure.settle_time(window["time"], window["ref"], final["ref"], BAND, 0.0) * 1e6, 2)
+    show("peak_mv", measure.peak_above(window["time"], window["ref"], final["ref"], 0.0) * 1e3, 2)
 
     # Add the drain junction and GIDL currents to the channel current, because the junction
     # leakage dominates once the injector is off. With the kit's pfet, id - ibd + igidl equals
@@ -122,6 +125,37 @@ def startup(folder):
     parts = settled(folder, "startup_final.txt", {f"{INJECT}[{part}]": INJECT_DRIFT for part in ("id", "ibd", "igidl")})
     inject = parts[f"{INJECT}[id]"] - parts[f"{INJECT}[ibd]"] + parts[f"{INJECT}[igidl]"]
     show("residual_pct", 100 * abs(inject) / abs(final[NREF]), 6)
+
+
+def startup_slow(folder):
+    started, final, window = start_figures(folder, "startup_slow")
+    show("started", 1 if started else 0, 0)
+    if not started:
+        raise MeasureError("no start-up on the slow ramp, so settle_us is not measured")
+    show("settle_us", measure.settle_time(window["time"], window["ref"], final["ref"], BAND, 0.0) * 1e6, 2)
+    show("peak_mv", measure.peak_above(window["time"], window["ref"], final["ref"], 0.0) * 1e3, 2)
+
+
+def op_unaided(folder):
+    point = measure.read_assignments(folder / "op_unaided_op.txt")
+    missing = [name for name in ("op_ref", "op_bias") if name not in point]
+    if missing:
+        raise MeasureError(f"op_unaided_op.txt: no {', '.join(missing)}")
+    final = settled(folder, "op_unaided_final.txt", {"ref": REF_DRIFT, NREF: BIAS_DRIFT})
+
+    # Refuse a dead power-up, which would make a dead operating point look right
+    if final["ref"] < REF_FLOOR or final[NREF] < BIAS_FLOOR:
+        raise MeasureError(f"the power-up settles dead (vref {final['ref']:.6f} V, "
+                           f"bias {final[NREF] * 1e6:.4f} uA), so the operating point has nothing to match")
+    live = (measure.agrees(point["op_ref"], final["ref"], absolute=UNAIDED_REF)
+            and measure.agrees(point["op_bias"], final[NREF], relative=UNAIDED_BIAS))
+    print(f"operating point vref {point['op_ref']:.6f} V, bias {point['op_bias'] * 1e6:.4f} uA; "
+          f"settled power-up vref {final['ref']:.6f} V, bias {final[NREF] * 1e6:.4f} uA")
+    show("live", 1 if live else 0, 0)
+    show("op_vref", point["op_ref"], 6)
+    show("settled_vref", final["ref"], 6)
+    show("op_bias_ua", point["op_bias"] * 1e6, 4)
+    show("settled_bias_ua", final[NREF] * 1e6, 4)
 
 
 def range_step(folder):
@@ -210,6 +244,8 @@ def mismatch(folder):
 BENCHES = {
     "op": op,
     "startup": startup,
+    "startup_slow": startup_slow,
+    "op_unaided": op_unaided,
     "range_step": range_step,
     "loop": loop,
     "psrr": psrr,

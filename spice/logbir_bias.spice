@@ -74,82 +74,36 @@ xgate_diode_8 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01
 xgate_cascode triode_gate cascode_bias gate_drain gate_drain sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * loop mirror
-* 2 strings of 8 W8 L20 units per branch: W/L 0.1 and 2560 um2 for low offset and flicker noise
-xmirror_diode_1_1 kick kick mirror_diode_1_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode_1_2 mirror_diode_1_1 kick mirror_diode_1_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode_1_3 mirror_diode_1_2 kick mirror_diode_1_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode_1_4 mirror_diode_1_3 kick mirror_diode_1_4 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode_1_5 mirror_diode_1_4 kick mirror_diode_1_5 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode_1_6 mirror_diode_1_5 kick mirror_diode_1_6 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode_1_7 mirror_diode_1_6 kick mirror_diode_1_7 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode_1_8 mirror_diode_1_7 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode_2_1 kick kick mirror_diode_2_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode_2_2 mirror_diode_2_1 kick mirror_diode_2_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode_2_3 mirror_diode_2_2 kick mirror_diode_2_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode_2_4 mirror_diode_2_3 kick mirror_diode_2_4 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode_2_5 mirror_diode_2_4 kick mirror_diode_2_5 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode_2_6 mirror_diode_2_5 kick mirror_diode_2_6 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode_2_7 mirror_diode_2_6 kick mirror_diode_2_7 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode_2_8 mirror_diode_2_7 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* one string of 4 W8 L20 units per branch: W/L 0.1 as before, with a quarter of the gate area
+* A string of L 80 settles the loop with a time constant of about 9 us at tt, where the earlier
+* L 160 strings took 22 us. Strings of L 40 moved I_B by 4%, so the units stay at W8 L20.
+xmirror_diode_1 kick kick mirror_diode_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode_2 mirror_diode_1 kick mirror_diode_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode_3 mirror_diode_2 kick mirror_diode_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode_4 mirror_diode_3 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * copy into the pair diode
-xpair_source_1_1 pair_feed kick pair_source_1_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_source_1_2 pair_source_1_1 kick pair_source_1_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_source_1_3 pair_source_1_2 kick pair_source_1_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_source_1_4 pair_source_1_3 kick pair_source_1_4 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_source_1_5 pair_source_1_4 kick pair_source_1_5 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_source_1_6 pair_source_1_5 kick pair_source_1_6 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_source_1_7 pair_source_1_6 kick pair_source_1_7 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_source_1_8 pair_source_1_7 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_source_2_1 pair_feed kick pair_source_2_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_source_2_2 pair_source_2_1 kick pair_source_2_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_source_2_3 pair_source_2_2 kick pair_source_2_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_source_2_4 pair_source_2_3 kick pair_source_2_4 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_source_2_5 pair_source_2_4 kick pair_source_2_5 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_source_2_6 pair_source_2_5 kick pair_source_2_6 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_source_2_7 pair_source_2_6 kick pair_source_2_7 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_source_2_8 pair_source_2_7 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_1 pair_feed kick pair_source_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_2 pair_source_1 kick pair_source_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_3 pair_source_2 kick pair_source_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_4 pair_source_3 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * nfet_01v8_lvt: its gate is on kick, and only the lower threshold leaves the copy
 * about 0.2 V of drain voltage at slow_cold.
 xpair_cascode pair_gate kick pair_feed vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * copy into the gate diode
-xgate_source_1_1 gate_feed kick gate_source_1_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_source_1_2 gate_source_1_1 kick gate_source_1_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_source_1_3 gate_source_1_2 kick gate_source_1_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_source_1_4 gate_source_1_3 kick gate_source_1_4 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_source_1_5 gate_source_1_4 kick gate_source_1_5 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_source_1_6 gate_source_1_5 kick gate_source_1_6 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_source_1_7 gate_source_1_6 kick gate_source_1_7 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_source_1_8 gate_source_1_7 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_source_2_1 gate_feed kick gate_source_2_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_source_2_2 gate_source_2_1 kick gate_source_2_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_source_2_3 gate_source_2_2 kick gate_source_2_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_source_2_4 gate_source_2_3 kick gate_source_2_4 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_source_2_5 gate_source_2_4 kick gate_source_2_5 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_source_2_6 gate_source_2_5 kick gate_source_2_6 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_source_2_7 gate_source_2_6 kick gate_source_2_7 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_source_2_8 gate_source_2_7 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* nfet_01v8_lvt for the same headroom reason as xpair_cascode
-xgate_source_cascode triode_gate kick gate_feed vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* No cascode here: triode_gate sits only 0.27 V above vss at slow_cold, which a copy and a
+* cascode cannot share, and the copy alone keeps I_B within 0.4% of the cascoded value.
+xgate_source_1 triode_gate kick gate_source_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_2 gate_source_1 kick gate_source_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_3 gate_source_2 kick gate_source_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_4 gate_source_3 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * copy into pbias
-xpref_source_1_1 pref_feed kick pref_source_1_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpref_source_1_2 pref_source_1_1 kick pref_source_1_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpref_source_1_3 pref_source_1_2 kick pref_source_1_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpref_source_1_4 pref_source_1_3 kick pref_source_1_4 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpref_source_1_5 pref_source_1_4 kick pref_source_1_5 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpref_source_1_6 pref_source_1_5 kick pref_source_1_6 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpref_source_1_7 pref_source_1_6 kick pref_source_1_7 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpref_source_1_8 pref_source_1_7 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpref_source_2_1 pref_feed kick pref_source_2_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpref_source_2_2 pref_source_2_1 kick pref_source_2_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpref_source_2_3 pref_source_2_2 kick pref_source_2_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpref_source_2_4 pref_source_2_3 kick pref_source_2_4 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpref_source_2_5 pref_source_2_4 kick pref_source_2_5 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpref_source_2_6 pref_source_2_5 kick pref_source_2_6 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpref_source_2_7 pref_source_2_6 kick pref_source_2_7 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpref_source_2_8 pref_source_2_7 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_1 pref_feed kick pref_source_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_2 pref_source_1 kick pref_source_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_3 pref_source_2 kick pref_source_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_4 pref_source_3 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * nfet_01v8_lvt for the same headroom reason as xpair_cascode
 xpref_cascode pbias kick pref_feed vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -200,7 +154,7 @@ cwire_wide_drain wide_drain vss 10f
 cwire_gate_drain gate_drain vss 3f
 cwire_nref_feed nref_feed vss 3f
 cwire_pair_feed pair_feed vss 3f
-cwire_gate_feed gate_feed vss 3f
+
 cwire_pref_feed pref_feed vss 3f
 
 .ends logbir_bias

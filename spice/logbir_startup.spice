@@ -2,24 +2,37 @@
 
 .subckt logbir_startup vdd vss nbias kick
 
-* sense nbias
-* twice the W/L of xnref: pulls sense to a few mV once nbias is up
-xsense sense nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* two long devices gated by nbias: full pull-up while nbias is low, about 0.1 uA at most once it is up
-xpull_upper pull_middle nbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpull_lower sense nbias pull_middle vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* set the start-up current
+* A string of ten W0.5 L20 nfet_01v8 units with their gates on vdd sets I_FIX, 0.3 uA at slow_cold
+* and 0.44 uA at fast_hot. It moves less over the corners than any pfet with its gate on vss.
+xfixed_1 limit vdd fixed_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixed_2 fixed_1 vdd fixed_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixed_3 fixed_2 vdd fixed_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixed_4 fixed_3 vdd fixed_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixed_5 fixed_4 vdd fixed_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixed_6 fixed_5 vdd fixed_6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixed_7 fixed_6 vdd fixed_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixed_8 fixed_7 vdd fixed_8 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixed_9 fixed_8 vdd fixed_9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixed_10 fixed_9 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlimit limit limit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsupply demand limit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* invert sense
-xinvert_p drive sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xinvert_n drive sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* take the bias current away
+* One W2 L8 unit on nbias carries I_B, so the shortfall ends once I_B reaches I_FIX, a fixed
+* fraction of its final value (0.6 to 0.8) that holds at DC as well as in a transient.
+xsense demand nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* inject into the loop mirror
-* several uA while drive is low, and no current once drive sits at vdd
-xinject kick drive vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* mirror the shortfall into kick
+* Gain 16 in two steps: the pair gate's 1 V swing needs several uA to slew within the ramp.
+xshortfall demand demand vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn source demand vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource source source vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinject kick source vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads
-cwire_sense sense vss 2f
-cwire_pull_middle pull_middle vss 1f
-cwire_drive drive vss 2f
+cwire_limit limit vss 2f
+cwire_demand demand vss 3f
+cwire_source source vss 2f
 
 .ends logbir_startup

@@ -362,3 +362,56 @@ def test_value_at_1_khz():
     assert measure.at_frequency(frequency, gain, 1e3) == pytest.approx(1e-3 * (1 + 0.1j), rel=1e-9)
     with pytest.raises(MeasureError, match="does not hold 1e\\+06 Hz"):
         measure.at_frequency(frequency, gain, 1e6)
+
+
+# Power-up peak and operating-point agreement
+
+def test_peak_of_overshoot_reads_its_height():
+    time = np.linspace(0, 100e-6, 1001)
+    ref = 1.2 + 0.04 * np.exp(-((time - 30e-6) / 5e-6) ** 2)
+    assert measure.peak_above(time, ref, 1.2, 0.0) == pytest.approx(0.04, rel=1e-3)
+
+
+def test_peak_below_final_is_zero():
+    time = np.linspace(0, 100e-6, 1001)
+    ref = 1.2 * (1 - np.exp(-time / 10e-6))
+    assert measure.peak_above(time, ref, 1.2, 0.0) == 0.0
+
+
+def test_peak_ignores_points_before_start():
+    time = np.linspace(0, 100e-6, 1001)
+    ref = np.where(time < 20e-6, 1.5, 1.21)
+    assert measure.peak_above(time, ref, 1.2, 20e-6) == pytest.approx(0.01, rel=1e-6)
+
+
+def test_peak_with_start_outside_run_fails():
+    with pytest.raises(MeasureError, match="lies outside the run"):
+        measure.peak_above([0.0, 1e-6], [1.0, 1.0], 1.0, 2e-6)
+
+
+def test_peak_with_nan_final_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.peak_above([0.0, 1e-6], [1.0, 1.0], float("nan"), 0.0)
+
+
+@pytest.mark.parametrize("point, settled, expected", [
+    (1.2009, 1.2, True),
+    (1.2011, 1.2, False),
+    (1.1989, 1.2, False),
+])
+def test_agreement_within_one_millivolt(point, settled, expected):
+    assert measure.agrees(point, settled, absolute=1e-3) is expected
+
+
+@pytest.mark.parametrize("point, settled, expected", [
+    (0.5049e-6, 0.5e-6, True),
+    (0.25e-6, 0.5e-6, False),
+    (1.0e-6, 0.5e-6, False),
+])
+def test_agreement_within_one_percent(point, settled, expected):
+    assert measure.agrees(point, settled, relative=1e-2) is expected
+
+
+def test_agreement_needs_one_band():
+    with pytest.raises(MeasureError, match="exactly one"):
+        measure.agrees(1.0, 1.0, absolute=1e-3, relative=1e-2)

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
+import measure  # noqa: E402
 import post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -107,6 +108,83 @@ def test_startup_figures(tmp_path, capsys):
     assert values["started"] == 1
     assert values["settle_us"] == pytest.approx(24.0, abs=0.1)
     assert values["residual_pct"] == pytest.approx(0.04, rel=1e-3)
+    assert values["peak_mv"] == 0.0
+
+
+def test_startup_peak_of_overshoot(tmp_path, capsys):
+    startup_folder(tmp_path, 24e-6)
+    window = measure.read_table(tmp_path / "startup.txt")
+    time = window["time"]
+    window["ref"] = window["ref"] + 0.06 * np.exp(-((time - 100e-6) / 3e-6) ** 2)
+    write(tmp_path, "startup.txt", window)
+    post.startup(tmp_path)
+    assert figures(capsys)["peak_mv"] == pytest.approx(60.0, rel=0.02)
+
+
+# Slow ramp
+
+def slow_folder(folder, settle, final=1.22):
+    write(folder, "startup_slow_final.txt", {**settle_run(final), NREF: np.full(401, 0.5e-6)})
+    time = np.linspace(0, 600e-6, 12001)
+    ref = step_response(time, 0.0, 0.0, final, settle)
+    write(folder, "startup_slow.txt", {"time": time, "ref": ref, NREF: np.full(12001, 0.5e-6)})
+
+
+def test_slow_ramp_figures(tmp_path, capsys):
+    slow_folder(tmp_path, 130e-6)
+    post.startup_slow(tmp_path)
+    values = figures(capsys)
+    assert values["started"] == 1
+    assert values["settle_us"] == pytest.approx(130.0, abs=0.2)
+
+
+def test_slow_ramp_without_record_fails(tmp_path):
+    slow_folder(tmp_path, 130e-6)
+    (tmp_path / "startup_slow.txt").unlink()
+    with pytest.raises(MeasureError, match="startup_slow.txt: file missing"):
+        post.startup_slow(tmp_path)
+
+
+# Unaided operating point
+
+def unaided_folder(folder, op_ref, op_bias, final=1.22, bias=0.5e-6):
+    write(folder, "op_unaided_final.txt", {**settle_run(final), NREF: np.full(401, bias)})
+    (folder / "op_unaided_op.txt").write_text(f"op_ref = {op_ref:.6e}\nop_bias = {op_bias:.6e}\n")
+
+
+@pytest.mark.parametrize("op_ref, op_bias, live", [
+    (1.2204, 0.503e-6, 1),
+    (1.2215, 0.5e-6, 0),
+    (1.22, 0.51e-6, 0),
+    (0.41, 1e-12, 0),
+])
+def test_unaided_live_flag(tmp_path, capsys, op_ref, op_bias, live):
+    unaided_folder(tmp_path, op_ref, op_bias)
+    post.op_unaided(tmp_path)
+    values = figures(capsys)
+    assert values["live"] == live
+    assert values["op_vref"] == pytest.approx(op_ref, abs=1e-6)
+    assert values["settled_vref"] == pytest.approx(1.22, abs=1e-6)
+
+
+def test_unaided_with_dead_power_up_fails(tmp_path):
+    unaided_folder(tmp_path, 0.41, 1e-12, final=0.41, bias=1e-12)
+    with pytest.raises(MeasureError, match="settles dead"):
+        post.op_unaided(tmp_path)
+
+
+def test_unaided_with_garbled_operating_point_fails(tmp_path):
+    unaided_folder(tmp_path, 1.22, 0.5e-6)
+    (tmp_path / "op_unaided_op.txt").write_text("op_ref = 1.22\nop_bias = none\n")
+    with pytest.raises(MeasureError, match="'op_bias' has no number"):
+        post.op_unaided(tmp_path)
+
+
+def test_unaided_without_bias_value_fails(tmp_path):
+    unaided_folder(tmp_path, 1.22, 0.5e-6)
+    (tmp_path / "op_unaided_op.txt").write_text("op_ref = 1.22\n")
+    with pytest.raises(MeasureError, match="no op_bias"):
+        post.op_unaided(tmp_path)
 
 
 def test_startup_dead_bias_reads_zero_and_fails(tmp_path, capsys):
