@@ -185,6 +185,17 @@ def established(end, final, tolerance, floor):
     return abs(end - final) <= tolerance * abs(final) and final >= floor
 
 
+def saturation_margin(drain_source, saturation):
+    # Return Vds - vdsat point by point, refusing a vdsat that is not positive.
+    drain_source = np.asarray(drain_source, dtype=float)
+    saturation = np.asarray(saturation, dtype=float)
+    if drain_source.shape != saturation.shape:
+        raise MeasureError("saturation margin: Vds and vdsat differ in shape")
+    if np.any(saturation <= 0):
+        raise MeasureError(f"saturation margin: vdsat of {saturation.min():.4g} V is not positive")
+    return drain_source - saturation
+
+
 def worst_of(figures):
     # Return the name and value of the largest figure.
     if not figures:
@@ -196,18 +207,68 @@ def worst_of(figures):
 # Trim search
 
 def trim_search(difference, bits=5):
-    # Binary search MSB first: keep a bit unless Vref(centre + 2 C) - Vref(centre - 2 C) > 0.
+    # Binary search MSB first: keep a bit unless its difference from the target is above zero.
     code = 0
     trail = []
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
-        result = difference(trial)
-        if result is None or not math.isfinite(result):
-            raise MeasureError(f"trim search: code {trial} gave no difference ({result})")
-        trail.append((trial, float(result)))
+        result = _difference(difference, trial)
+        trail.append((trial, result))
         if result <= 0:
             code = trial
     return code, trail
+
+
+def nearer_code(code, difference, bits=5):
+    # Return whichever of the two codes that bracket the target lies nearer to it.
+    candidates = [candidate for candidate in (code, code + 1) if 0 <= candidate < 1 << bits]
+    if not candidates:
+        raise MeasureError(f"nearer code: code {code} lies outside 0 to {(1 << bits) - 1}")
+    results = {candidate: _difference(difference, candidate) for candidate in candidates}
+    return min(candidates, key=lambda candidate: abs(results[candidate])), results
+
+
+def trim_reserve(lowest, highest, target):
+    # Return the smaller distance beyond the target of the slopes at the lowest and highest codes.
+    for name, value in (("lowest", lowest), ("highest", highest), ("target", target)):
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"trim reserve: {name} slope is {value}")
+    return min(target - lowest, highest - target)
+
+
+def _difference(difference, code):
+    result = difference(code)
+    if result is None or not math.isfinite(result):
+        raise MeasureError(f"trim search: code {code} gave no difference ({result})")
+    return float(result)
+
+
+def smooth_sweep(temperature, value, degree, limit):
+    # Return the largest residual step of a sweep, refusing one that steps by more than limit.
+    step = residual_step(temperature, value, degree)
+    if step > limit:
+        raise MeasureError(f"sweep steps by {step * 1e6:.2f} uV from a smooth fit of degree {degree} "
+                           f"(limit {limit * 1e6:.2f} uV)")
+    return step
+
+
+def residual_step(temperature, value, degree):
+    # Return the largest step between neighbouring residuals from a polynomial fit.
+    x = np.asarray(temperature, dtype=float)
+    y = np.asarray(value, dtype=float)
+    if x.shape != y.shape or x.ndim != 1:
+        raise MeasureError("residual step: temperature and value differ in shape")
+    if len(x) < degree + 3:
+        raise MeasureError(f"residual step: {len(x)} points cannot test a fit of degree {degree}")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("residual step: temperature is not increasing")
+    if not np.all(np.isfinite(y)):
+        raise MeasureError("residual step: value holds nan or inf")
+
+    # Fit on a centred, scaled axis for conditioning
+    scaled = (x - 0.5 * (x[0] + x[-1])) / (0.5 * (x[-1] - x[0]))
+    residual = y - np.polyval(np.polyfit(scaled, y, degree), scaled)
+    return float(np.max(np.abs(np.diff(residual))))
 
 
 # Loop stability

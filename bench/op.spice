@@ -38,21 +38,25 @@ vtrim0_in trim0_in vss pwl(0 {vdd} 1 {vdd})
 xtrim0_p trim0 trim0_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrim0_n trim0 trim0_in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
-* Replica of one M2 unit for its saturation margin
-* Voltage-controlled copies of the core's nodes drive the replica, so it loads nothing in the core
-* and works on an extracted core, whose devices are renumbered.
+* Replicas for the saturation margins
+* Voltage-controlled copies of the core's nodes drive one unit of M2 and of each tail, so the
+* replicas load nothing in the core and work on an extracted core, whose devices are renumbered.
 ereplica_x replica_x vss xdut.x vss 1
 ereplica_vd2 replica_vd2 vss xdut.xcore.vd2 vss 1
 ereplica_cs12 replica_cs12 vss xdut.xcore.cs12 vss 1
+ereplica_cs34 replica_cs34 vss xdut.xcore.cs34 vss 1
+ereplica_nbias replica_nbias vss xdut.nbias vss 1
 xreplica_m2 replica_x replica_vd2 replica_cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreplica_tail12 replica_cs12 replica_nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreplica_tail34 replica_cs34 replica_nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
-save ref vsense#branch xdut.xcore.vd1 xdut.xcore.vd2 xdut.xcore.cs34 xdut.xcore.cs12 xdut.x xdut.d4 @m.xreplica_m2.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+save ref vsense#branch xdut.xcore.vd1 xdut.xcore.vd2 xdut.xcore.cs34 xdut.xcore.cs12 xdut.x xdut.d4 @m.xreplica_m2.msky130_fd_pr__nfet_05v0_nvt[vdsat] @m.xreplica_tail12.msky130_fd_pr__nfet_01v8[vdsat] @m.xreplica_tail34.msky130_fd_pr__nfet_01v8[vdsat]
 
 * Power up and hold
 tran 0.5u 1m 0 1u
 set wr_singlescale
 set wr_vecnames
-wrdata op.txt ref vsense#branch xdut.xcore.vd1 xdut.xcore.vd2 xdut.xcore.cs34 xdut.xcore.cs12 xdut.x xdut.d4 @m.xreplica_m2.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+wrdata op.txt ref vsense#branch xdut.xcore.vd1 xdut.xcore.vd2 xdut.xcore.cs34 xdut.xcore.cs12 xdut.x xdut.d4 @m.xreplica_m2.msky130_fd_pr__nfet_05v0_nvt[vdsat] @m.xreplica_tail12.msky130_fd_pr__nfet_01v8[vdsat] @m.xreplica_tail34.msky130_fd_pr__nfet_01v8[vdsat]
 .endc
 .end

@@ -27,6 +27,8 @@ BIAS_BAND = 1e-2
 NREF = "@m.xdut.xbias.xnref.msky130_fd_pr__nfet_01v8[id]"
 INJECT = "@m.xdut.xstartup.xinject.msky130_fd_pr__pfet_01v8"
 M2_VDSAT = "@m.xreplica_m2.msky130_fd_pr__nfet_05v0_nvt[vdsat]"
+TAIL12_VDSAT = "@m.xreplica_tail12.msky130_fd_pr__nfet_01v8[vdsat]"
+TAIL34_VDSAT = "@m.xreplica_tail34.msky130_fd_pr__nfet_01v8[vdsat]"
 TOP = "xdut."
 CORE = "xdut.xcore."
 
@@ -93,7 +95,7 @@ def start_figures(folder, stem):
 def op(folder):
     nets = {net: CORE + net for net in ("vd1", "vd2", "cs34", "cs12")}
     nets.update({net: TOP + net for net in ("x", "d4")})
-    columns = ["time", "ref", "vsense#branch"] + list(nets.values()) + [M2_VDSAT]
+    columns = ["time", "ref", "vsense#branch"] + list(nets.values()) + [M2_VDSAT, TAIL12_VDSAT, TAIL34_VDSAT]
     data = table(folder, "op.txt", columns)
     time = data["time"]
     start, stop = 0.9e-3, 1.0e-3
@@ -105,8 +107,15 @@ def op(folder):
     show("idd_ua", measure.window_mean(time, data["vsense#branch"], start, stop) * 1e6, 3)
     for net in ("cs12", "cs34", "x", "d4", "vd1", "vd2"):
         show(net, measure.window_mean(time, data[nets[net]], start, stop), 4)
-    margin = data[nets["x"]] - data[nets["cs12"]] - data[M2_VDSAT]
-    show("vds2_margin", measure.window_mean(time, margin, start, stop), 4)
+
+    # Take each margin as Vds less the replica's vdsat
+    margins = {
+        "vds2_margin": measure.saturation_margin(data[nets["x"]] - data[nets["cs12"]], data[M2_VDSAT]),
+        "tail12_margin": measure.saturation_margin(data[nets["cs12"]], data[TAIL12_VDSAT]),
+        "tail34_margin": measure.saturation_margin(data[nets["cs34"]], data[TAIL34_VDSAT]),
+    }
+    for name, margin in margins.items():
+        show(name, measure.window_mean(time, margin, start, stop), 4)
 
 
 def startup(folder):

@@ -20,8 +20,30 @@ CHECK_AGREEMENT = 0.1e-3
 SETTLED_FROM = 1.5e-3
 REF_DRIFT = 50e-6
 SPAN_CODES = (0, 1, 2, 4, 8, 16, 31)
-NGSPICE_RUNS = 50
+LOWEST_CODE, HIGHEST_CODE = 0, 31
 SEED_TIME = "600u"
+MISMATCH_CODE = 16
+
+# Count the runs as settle and sweep for each centre sweep (at most 8 codes cooled and 12
+# ambient) and five for each trimmed range
+NGSPICE_RUNS = 2 * (8 + 12) + 2 * 5
+MISMATCH_RUNS = 2
+
+# Aim each range's centre slope at this target, in V/K. The ambient target centres the box
+# between 0 and 85 C, because the window is asymmetric about 40 C and the curvature negative.
+# It is the centre slope at which the box sweeps of scratch runs at tt, slow_cold, fast_hot
+# and slow_hot, interpolated between codes, had their least box.
+TARGET_SLOPE = {"cooled": 0.0, "ambient": 0.0}
+
+# Solve the sweeps to a few hundred nanovolts, because reltol 1e-4 lets a 1.16 V node hold
+# its old solution for about 100 uV and snap
+TOLERANCES = "option reltol=1e-6 vntol=1e-9"
+
+# Fail a sweep whose residual from a smooth fit steps by more than 3 uV. A clean sweep at
+# these tolerances steps by about 1 uV, a held solution by tens of uV, and half an LSB of the
+# trim moves the centre difference by about 14 uV.
+RESIDUAL_STEP = 3e-6
+FIT_DEGREE = {"box": 6, "window": 2}
 
 CIRCUIT = """
 * Supply ramp
@@ -43,8 +65,8 @@ x{pin}_n {pin} {pin}_in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as
 
 
 class Runner:
-    def __init__(self):
-        self.runner = ngspice.Runner(NGSPICE_RUNS)
+    def __init__(self, limit=NGSPICE_RUNS):
+        self.runner = ngspice.Runner(limit)
         self.folder = self.runner.folder
 
     def deck(self, name, params, control, state=None):
@@ -77,28 +99,68 @@ def code_params(cool, code):
 
 
 def sweep(low, high, step):
-    return f"dc temp {low:g} {high:g} {step:g}"
+    return f"{TOLERANCES}\ndc temp {low:g} {high:g} {step:g}"
 
 
-def search(runner, range_name):
-    cool, centre, low, high = RANGES[range_name]
+class Centre:
+    # Centre sweeps of each range and code, run once and shared by the search, the reserve
+    # and the span
+
+    def __init__(self, runner):
+        self.runner = runner
+        self.tables = {}
+
+    def table(self, range_name, code):
+        if (range_name, code) not in self.tables:
+            cool, centre, low, high = RANGES[range_name]
+            name = f"centre_{range_name}_{code}"
+            self.runner.run(name, code_params(cool, code),
+                            f"{sweep(centre - HALF_WINDOW, centre + HALF_WINDOW, HALF_WINDOW)}\n"
+                            f"wrdata {name}.txt ref xdut.xcore.vd2",
+                            settle_at=centre - HALF_WINDOW)
+            data = self.runner.table(f"{name}.txt", ["temp-sweep", "ref", "xdut.xcore.vd2"])
+            if len(data["ref"]) != 3:
+                raise MeasureError(f"{name}.txt: expected 3 points, found {len(data['ref'])}")
+            self.tables[(range_name, code)] = data
+        return self.tables[(range_name, code)]
+
+    def slope(self, range_name, code, column="ref"):
+        cool, centre, low, high = RANGES[range_name]
+        data = self.table(range_name, code)
+        return measure.chord_slope(data["temp-sweep"], data[column], centre - HALF_WINDOW, centre + HALF_WINDOW)
+
+
+def search(centre_sweeps, range_name):
+    centre = RANGES[range_name][1]
+    target = TARGET_SLOPE[range_name]
 
     def difference(code):
-        name = f"search_{range_name}_{code}"
-        runner.run(name, code_params(cool, code),
-                   f"{sweep(centre - HALF_WINDOW, centre + HALF_WINDOW, 2 * HALF_WINDOW)}\nwrdata {name}.txt ref",
-                   settle_at=centre - HALF_WINDOW)
-        data = runner.table(f"{name}.txt", ["temp-sweep", "ref"])
-        if len(data["ref"]) != 2:
-            raise MeasureError(f"{name}.txt: expected 2 points, found {len(data['ref'])}")
-        result = data["ref"][1] - data["ref"][0]
-        print(f"{range_name}: code {code:2d} gives Vref({centre + HALF_WINDOW:g} C) - Vref({centre - HALF_WINDOW:g} C) "
-              f"of {result * 1e6:+.1f} uV", flush=True)
-        return result
+        slope = centre_sweeps.slope(range_name, code)
+        print(f"{range_name}: code {code:2d} slope {slope * 1e6:+.2f} uV/K at {centre:g} C, "
+              f"{(slope - target) * 1e6:+.2f} uV/K from the target", flush=True)
+        return slope - target
 
+    # Search MSB first, then take the nearer of the two bracketing codes
     code, _ = measure.trim_search(difference)
-    print(f"{range_name}: code {code}", flush=True)
-    return code
+    code, _ = measure.nearer_code(code, difference)
+    landing = centre_sweeps.slope(range_name, code)
+    print(f"{range_name}: code {code} lands at {landing * 1e6:+.2f} uV/K against a target of "
+          f"{target * 1e6:+.2f} uV/K", flush=True)
+
+    # Measure the slope left beyond the target at each end of the code range
+    reserve = measure.trim_reserve(centre_sweeps.slope(range_name, LOWEST_CODE),
+                                   centre_sweeps.slope(range_name, HIGHEST_CODE), target)
+    print(f"{range_name}: reserve {reserve * 1e6:.2f} uV/K", flush=True)
+    return code, landing, reserve
+
+
+def smooth(name, temperature, value, kind):
+    try:
+        step = measure.smooth_sweep(temperature, value, FIT_DEGREE[kind], RESIDUAL_STEP)
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error}") from None
+    print(f"{name}: largest residual step {step * 1e6:.2f} uV from a fit of degree {FIT_DEGREE[kind]}", flush=True)
+    return step
 
 
 def trimmed(runner, range_name, code):
@@ -121,6 +183,12 @@ def trimmed(runner, range_name, code):
     window = runner.table(f"{name}_window.txt", ["temp-sweep", "ref", "xdut.xcore.vd2"])
     check = runner.table(f"{name}_check.txt", ["time", "ref", "xdut.xcore.vd2"])
 
+    # Refuse sweeps that hold and snap
+    steps = {
+        "box": smooth(f"{name}_box", box["temp-sweep"], box["ref"], "box"),
+        "window": smooth(f"{name}_window", window["temp-sweep"], window["ref"], "window"),
+    }
+
     # Compare the transient with the sweep at the centre
     for column in ("ref", "xdut.xcore.vd2"):
         swept = float(np.interp(centre, window["temp-sweep"], window[column]))
@@ -135,56 +203,79 @@ def trimmed(runner, range_name, code):
             raise MeasureError(f"{range_name}: transient and .dc sweep differ by {difference * 1e3:.4f} mV in {column}")
 
     slope = measure.worst_slope(window["temp-sweep"], window["ref"], centre - HALF_WINDOW, centre + HALF_WINDOW)
-    return abs(slope) * 1e6, measure.box(box["temp-sweep"], box["ref"], low, high) * 1e3
+    return abs(slope) * 1e6, measure.box(box["temp-sweep"], box["ref"], low, high) * 1e3, steps
 
 
-def span(runner):
+def span(centre_sweeps):
     # Slopes at the ambient centre for the codes that set the span and each bit
-    cool, centre, low, high = RANGES["ambient"]
+    slopes = {code: centre_sweeps.slope("ambient", code) for code in SPAN_CODES}
     for code in SPAN_CODES:
-        runner.run(f"span_{code}", code_params(cool, code),
-                   f"{sweep(centre - HALF_WINDOW, centre + HALF_WINDOW, HALF_WINDOW)}\nwrdata span_{code}.txt ref xdut.xcore.vd2",
-                   settle_at=centre - HALF_WINDOW)
-    slopes = {}
-    for code in SPAN_CODES:
-        data = runner.table(f"span_{code}.txt", ["temp-sweep", "ref", "xdut.xcore.vd2"])
-        temperature = data["temp-sweep"]
-        slopes[code] = measure.chord_slope(temperature, data["ref"], centre - HALF_WINDOW, centre + HALF_WINDOW)
-        if code == 16:
-            diode = measure.chord_slope(temperature, data["xdut.xcore.vd2"], centre - HALF_WINDOW, centre + HALF_WINDOW)
         print(f"ambient: code {code:2d} slope {slopes[code] * 1e6:+.2f} uV/K", flush=True)
-    ptat = slopes[16] - diode
+    ptat = slopes[16] - centre_sweeps.slope("ambient", 16, "xdut.xcore.vd2")
     if ptat <= 0:
         raise MeasureError(f"PTAT term slope at code 16 is {ptat * 1e6:.2f} uV/K, not positive")
     return slopes, ptat
 
 
-def main():
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    print(f"trim: corner {corner}, process {os.environ.get('SIGNOFF_PROCESS', 'unknown')}, "
-          f"vdd {os.environ.get('SIGNOFF_VDD', 'unknown')}", flush=True)
-    try:
-        runner = Runner()
-        figures = {}
-        for range_name in RANGES:
-            code = search(runner, range_name)
-            slope, box = trimmed(runner, range_name, code)
-            figures[f"code_{range_name}"] = (code, 0)
-            figures[f"slope_{range_name}_uvk"] = (slope, 2)
-            figures[f"box_{range_name}_mv"] = (box, 3)
-        slopes, ptat = span(runner)
-    except MeasureError as error:
-        print(f"error: trim: {error}", file=sys.stderr)
-        return 1
+def slope_mismatch():
+    # Settle a power-up and sweep the ambient centre window at the mid code
+    runner = Runner(MISMATCH_RUNS)
+    cool, centre, low, high = RANGES["ambient"]
+    name = "slope_mismatch"
+    runner.run(name, code_params(cool, MISMATCH_CODE),
+               f"{sweep(centre - HALF_WINDOW, centre + HALF_WINDOW, HALF_WINDOW)}\nwrdata {name}.txt ref",
+               settle_at=centre - HALF_WINDOW)
+    data = runner.table(f"{name}.txt", ["temp-sweep", "ref"])
+    if len(data["ref"]) != 3:
+        raise MeasureError(f"{name}.txt: expected 3 points, found {len(data['ref'])}")
+    slope = measure.chord_slope(data["temp-sweep"], data["ref"], centre - HALF_WINDOW, centre + HALF_WINDOW)
+    print(f"slope_uvk = {slope * 1e6:.3f}")
 
-    for name in ("code_cooled", "code_ambient", "slope_cooled_uvk", "slope_ambient_uvk", "box_cooled_mv", "box_ambient_mv"):
-        value, digits = figures[name]
+
+def trim():
+    runner = Runner()
+    centre_sweeps = Centre(runner)
+    figures = {}
+    steps = {}
+    for range_name in RANGES:
+        code, landing, reserve = search(centre_sweeps, range_name)
+        slope, box, steps[range_name] = trimmed(runner, range_name, code)
+        figures[f"code_{range_name}"] = (code, 0)
+        figures[f"landing_{range_name}_uvk"] = (landing * 1e6, 2)
+        figures[f"reserve_{range_name}_uvk"] = (reserve * 1e6, 2)
+        figures[f"slope_{range_name}_uvk"] = (slope, 2)
+        figures[f"box_{range_name}_mv"] = (box, 3)
+    slopes, ptat = span(centre_sweeps)
+
+    for name, (value, digits) in figures.items():
         print(f"{name} = {value:.{digits}f}")
+    for range_name in RANGES:
+        for kind, step in steps[range_name].items():
+            print(f"step_{kind}_{range_name}_uv = {step * 1e6:.2f}")
     print(f"span_pct = {100 * (slopes[31] - slopes[0]) / ptat:.2f}")
     for bit in range(5):
         print(f"bit{bit}_uvk = {(slopes[1 << bit] - slopes[0]) * 1e6:.2f}")
+
+
+MODES = {"trim": trim, "slope_mismatch": slope_mismatch}
+
+
+def main(arguments=()):
+    arguments = list(arguments)
+    if len(arguments) > 1 or (arguments and arguments[0] not in MODES):
+        print(f"usage: trim.py [{'|'.join(MODES)}]", file=sys.stderr)
+        return 2
+    mode = arguments[0] if arguments else "trim"
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    print(f"{mode}: corner {corner}, process {os.environ.get('SIGNOFF_PROCESS', 'unknown')}, "
+          f"vdd {os.environ.get('SIGNOFF_VDD', 'unknown')}", flush=True)
+    try:
+        MODES[mode]()
+    except MeasureError as error:
+        print(f"error: {mode}: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

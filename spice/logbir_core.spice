@@ -2,9 +2,11 @@
 
 .subckt logbir_core vdd vss vref x d4 pbias nbias cool_buffered cool_inverted trim4_buffered trim3_buffered trim2_buffered trim1_buffered trim0_buffered
 
-* diode sources, 11 units of I_B
+* diode sources, 22 units of I_B
+* Two units on D2 and twenty on D1 lift both diode voltages by about 20 mV at 85 C, which the
+* input tail needs at slow_hot.
 xsource0 vd2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsource1 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource1 vd2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource2 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource3 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource4 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -14,77 +16,83 @@ xsource7 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.
 xsource8 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource9 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource10 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource11 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource12 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource13 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource14 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource15 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource16 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource17 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource18 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource19 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource20 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource21 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * diode pair
 xd1 vss vss vd1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xd2 vss vss vd2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* M3, 15 units of W 7.1: W3/W4 near 1.15 at mid code, deep in weak inversion
-* W 7.1 against M4's 7 puts the tt codes at mid scale.
-xm3a vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xm3b vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xm3c vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xm3d vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xm3e vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xm3f vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xm3g vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xm3h vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xm3i vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xm3j vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xm3k vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xm3l vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xm3m vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xm3n vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xm3o vdd vd1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=16 ad=2.06 as=2.06 pd=14.78 ps=14.78
+* M3, 10 units of W 6.75: W3/W4 near 0.58 at mid code, in weak inversion
+* W 6.75 balances the trim reserve of the cooled range between slow_cold and fast_hot.
+* M3, M4 and the trim units sit in one isolated p-well (deep n-well) with their bodies on cs34.
+* Without body effect cs34 sits about 35 mV higher, which keeps the input tail saturated at 85 C.
+xm3a vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm3b vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm3c vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm3d vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm3e vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm3f vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm3g vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm3h vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm3i vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm3j vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
 
-* M4 fixed part, 9 units
-xm4a d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm4b d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm4c d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm4d d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm4e d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm4f d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm4g d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm4h d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm4i d4 vd2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* M4 fixed part, 9 units of W 8.75
+xm4a d4 vd2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=8.75 l=16 ad=2.54 as=2.54 pd=18.08 ps=18.08
+xm4b d4 vd2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=8.75 l=16 ad=2.54 as=2.54 pd=18.08 ps=18.08
+xm4c d4 vd2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=8.75 l=16 ad=2.54 as=2.54 pd=18.08 ps=18.08
+xm4d d4 vd2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=8.75 l=16 ad=2.54 as=2.54 pd=18.08 ps=18.08
+xm4e d4 vd2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=8.75 l=16 ad=2.54 as=2.54 pd=18.08 ps=18.08
+xm4f d4 vd2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=8.75 l=16 ad=2.54 as=2.54 pd=18.08 ps=18.08
+xm4g d4 vd2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=8.75 l=16 ad=2.54 as=2.54 pd=18.08 ps=18.08
+xm4h d4 vd2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=8.75 l=16 ad=2.54 as=2.54 pd=18.08 ps=18.08
+xm4i d4 vd2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=8.75 l=16 ad=2.54 as=2.54 pd=18.08 ps=18.08
 
-* M4 trim units, bit k is 2^k units of W 1.99 L 16
-* W4 runs from 125 um at code 0 to 63 um at code 31. The untrimmed slope moves by about
-* 220 uV/K between ss and ff, and the bits stay inside their windows, so one code is left
-* to spare at each end.
+* M4 trim units, bit k is 2^k units of W 2.49 L 16
+* W4 runs from 156 um at code 0 to 79 um at code 31, and the bits stay inside their windows.
 * The units sit on M4 and a set bit turns its units off, so ln k is convex in the code and
 * offsets the compression of the square law. Units on M3 left the low bits 28% above weight.
-xm4trim0 d4 gate0 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim1a d4 gate1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim1b d4 gate1 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim2a d4 gate2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim2b d4 gate2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim2c d4 gate2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim2d d4 gate2 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim3a d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim3b d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim3c d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim3d d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim3e d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim3f d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim3g d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim3h d4 gate3 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim4a d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim4b d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim4c d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim4d d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim4e d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim4f d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim4g d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim4h d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim4i d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim4j d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim4k d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim4l d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim4m d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim4n d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim4o d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
-xm4trim4p d4 gate4 cs34 vss sky130_fd_pr__nfet_01v8_lvt w=1.99 l=16 ad=0.58 as=0.58 pd=4.56 ps=4.56
+xm4trim0 d4 gate0 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim1a d4 gate1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim1b d4 gate1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim2a d4 gate2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim2b d4 gate2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim2c d4 gate2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim2d d4 gate2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim3a d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim3b d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim3c d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim3d d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim3e d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim3f d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim3g d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim3h d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim4a d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim4b d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim4c d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim4d d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim4e d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim4f d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim4g d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim4h d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim4i d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim4j d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim4k d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim4l d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim4m d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim4n d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim4o d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim4p d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
 
 * input tail, I_T = 4 units
 xtail34a cs34 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -106,46 +114,56 @@ xtrimgatep4 gate4 trim4_buffered vd2 vd2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.
 xtrimgaten4 gate4 trim4_buffered vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * G mirror diode, 4 units
-* Units of W 0.7 L 20: L 20 is the longest pfet_01v8_lvt the models bin, and W 0.7 puts d4
-* midway between the Vds2 limit of M2 and the amplifier's input limit at slow_cold.
-xmirror0 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmirror1 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmirror2 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmirror3 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* Units of W 1.3 L 20: L 20 is the longest pfet_01v8_lvt the models bin, and W 1.3 keeps M2
+* about 90 mV out of triode at sf, 1.62 V and -40 C, with the amplifier's tail still about
+* 110 mV above its vdsat there.
+xmirror0 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmirror1 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmirror2 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmirror3 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * G mirror output, 15 fixed units and 1 range unit: G = 4, or 3.75 when cool
-xmirror4 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmirror5 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmirror6 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmirror7 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmirror8 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmirror9 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmirror10 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmirror11 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmirror12 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmirror13 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmirror14 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmirror15 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmirror16 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmirror17 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmirror19 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmirror4 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmirror5 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmirror6 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmirror7 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmirror8 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmirror9 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmirror10 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmirror11 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmirror12 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmirror13 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmirror14 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmirror15 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmirror16 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmirror17 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmirror19 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * G mirror range unit, off when cool
 * One unit of 16 (6.3% of G) takes about 60 uV/K of slope off the cooled range, which the
-* simulated curvature of -0.8 to -1 uV/K2 between the two centres calls for.
-xmirror18 mirror_range d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* simulated curvature between the two centres calls for.
+xmirror18 mirror_range d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xmirrorswitchp x cool_buffered mirror_range vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmirrorswitchn x cool_inverted mirror_range vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * M1 and M2, native units of W 2 L 16
-* M2 is twice M1, which lowers Vov2, so the output tail stays saturated at 85 C.
-* L 16 keeps the tails at 20 nbias gates for the same Vov2.
-xm1 vdd vref cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* M2 is six times M1, so M2 runs near moderate inversion and cs12 sits high. The output tail
+* then stays stiff at 85 C, which takes about 0.8 uV/K2 off the curvature, and the PTAT gain
+* rests more on the width ratio than on the pair's ratio, which narrows its process spread.
+xm1a vdd vref cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1b vdd vref cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2 x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2a x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2b x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2c x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2d x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2e x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2f x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2g x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2h x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2i x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2j x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2k x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2l x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output tail, 15 fixed units and 1 range unit: G I_T
 xtail12a cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

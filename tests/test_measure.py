@@ -193,6 +193,92 @@ def test_search_without_result_fails():
         measure.trim_search(lambda code: float("nan"))
 
 
+@pytest.mark.parametrize("zero, expected", [(20.3, 20), (20.6, 21), (5.45, 5), (5.55, 6), (-3.0, 0), (40.0, 31)])
+def test_nearer_code_rounds_to_the_closer_bracket(zero, expected):
+    def difference(code):
+        return 3e-6 * (code - zero)
+
+    code, _ = measure.trim_search(difference)
+    assert measure.nearer_code(code, difference)[0] == expected
+
+
+def test_nearer_code_asks_only_for_the_brackets():
+    calls = []
+
+    def difference(code):
+        calls.append(code)
+        return 3e-6 * (code - 40.0)
+
+    assert measure.nearer_code(31, difference)[0] == 31
+    assert calls == [31]
+
+
+def test_nearer_code_without_result_fails():
+    with pytest.raises(MeasureError, match="code 21 gave no difference"):
+        measure.nearer_code(20, lambda code: 1e-6 if code == 20 else None)
+
+
+@pytest.mark.parametrize("lowest, highest, target, expected", [
+    (-40e-6, 25e-6, 0.0, 25e-6),
+    (-25e-6, 40e-6, 0.0, 25e-6),
+    (-40e-6, 25e-6, 10e-6, 15e-6),
+    (-40e-6, 25e-6, -10e-6, 30e-6),
+    (10e-6, 90e-6, 0.0, -10e-6),
+])
+def test_trim_reserve_takes_the_nearer_end_beyond_the_target(lowest, highest, target, expected):
+    assert measure.trim_reserve(lowest, highest, target) == pytest.approx(expected)
+
+
+def test_trim_reserve_without_slope_fails():
+    with pytest.raises(MeasureError, match="highest slope is nan"):
+        measure.trim_reserve(-40e-6, float("nan"), 0.0)
+
+
+# Sweep smoothness
+
+def test_smooth_sweep_passes():
+    table = measure.read_table(CASES / "sweep_smooth.txt", ["temp-sweep", "ref"])
+    step = measure.smooth_sweep(table["temp-sweep"], table["ref"], 6, 3e-6)
+    assert step < 0.01e-6
+
+
+def test_stepped_sweep_fails_with_its_step():
+    table = measure.read_table(CASES / "sweep_stepped.txt", ["temp-sweep", "ref"])
+    assert measure.residual_step(table["temp-sweep"], table["ref"], 6) * 1e6 == pytest.approx(20.0, abs=2.0)
+    with pytest.raises(MeasureError, match="sweep steps by 1[89]\\.\\d+ uV"):
+        measure.smooth_sweep(table["temp-sweep"], table["ref"], 6, 3e-6)
+
+
+def test_stepped_window_fails():
+    temperature = np.arange(38.0, 42.01, 0.5)
+    value = 1.17 + 10e-6 * (temperature - 40) + np.where(temperature > 40.2, 20e-6, 0.0)
+    with pytest.raises(MeasureError, match="sweep steps by"):
+        measure.smooth_sweep(temperature, value, 2, 3e-6)
+    assert measure.smooth_sweep(temperature, value - np.where(temperature > 40.2, 20e-6, 0.0), 2, 3e-6) < 1e-9
+
+
+def test_short_sweep_fails():
+    with pytest.raises(MeasureError, match="3 points cannot test a fit of degree 2"):
+        measure.residual_step([38.0, 40.0, 42.0], [1.0, 1.0, 1.0], 2)
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(MeasureError, match="value holds nan"):
+        measure.residual_step(TEMPERATURE, np.full(len(TEMPERATURE), np.nan), 6)
+
+
+# Saturation margin
+
+def test_saturation_margin_known_answer():
+    margin = measure.saturation_margin([0.2276, 0.30], [0.1601, 0.26])
+    assert margin == pytest.approx([0.0675, 0.04])
+
+
+def test_saturation_margin_refuses_missing_vdsat():
+    with pytest.raises(MeasureError, match="vdsat of 0 V is not positive"):
+        measure.saturation_margin([0.2276], [0.0])
+
+
 # Loop stability
 
 FREQUENCY = np.logspace(0, 9, 1801)

@@ -150,3 +150,48 @@ def test_psrr_with_wrong_operating_point_fails(tmp_path):
     psrr_folder(tmp_path, op_ref=1.2205)
     with pytest.raises(MeasureError, match="differs from the settled transient by 0.500 mV"):
         post.psrr(tmp_path)
+
+
+# Operating point and saturation margins
+
+def op_folder(folder, tail34_vdsat=0.16):
+    time = np.linspace(0, 1e-3, 201)
+    columns = {
+        "time": time,
+        "ref": np.full(201, 1.17),
+        "vsense#branch": np.full(201, 30e-6),
+        "xdut.xcore.vd1": np.full(201, 0.617),
+        "xdut.xcore.vd2": np.full(201, 0.545),
+        "xdut.xcore.cs34": np.full(201, 0.2118),
+        "xdut.xcore.cs12": np.full(201, 0.2276),
+        "xdut.x": np.full(201, 0.8512),
+        "xdut.d4": np.full(201, 0.8524),
+        post.M2_VDSAT: np.full(201, 0.2432),
+        post.TAIL12_VDSAT: np.full(201, 0.1601),
+        post.TAIL34_VDSAT: np.full(201, tail34_vdsat),
+    }
+    write(folder, "op.txt", columns)
+
+
+def test_op_margins(tmp_path, capsys):
+    op_folder(tmp_path)
+    post.op(tmp_path)
+    values = figures(capsys)
+    assert values["vds2_margin"] == pytest.approx(0.8512 - 0.2276 - 0.2432, abs=1e-4)
+    assert values["tail12_margin"] == pytest.approx(0.0675, abs=1e-4)
+    assert values["tail34_margin"] == pytest.approx(0.0518, abs=1e-4)
+    assert values["idd_ua"] == pytest.approx(30.0, abs=1e-3)
+
+
+def test_op_without_tail_replica_fails(tmp_path):
+    op_folder(tmp_path)
+    text = (tmp_path / "op.txt").read_text().replace(post.TAIL34_VDSAT, "vdsat_missing")
+    (tmp_path / "op.txt").write_text(text)
+    with pytest.raises(MeasureError, match="no column for"):
+        post.op(tmp_path)
+
+
+def test_op_with_dead_replica_fails(tmp_path):
+    op_folder(tmp_path, tail34_vdsat=0.0)
+    with pytest.raises(MeasureError, match="not positive"):
+        post.op(tmp_path)

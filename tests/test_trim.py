@@ -61,3 +61,18 @@ def test_missing_simulator_fails(run_folder, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(trim.MeasureError, match="ngspice is not on the PATH"):
         trim.Runner().run("probe", trim.code_params(0, 16), "op")
+
+
+def test_unknown_mode_fails(capsys):
+    assert trim.main(["sweep"]) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_mismatch_mode_without_environment_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert trim.main(["slope_mismatch"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_sweeps_use_tight_tolerances():
+    assert trim.sweep(38, 42, 2).splitlines() == ["option reltol=1e-6 vntol=1e-9", "dc temp 38 42 2"]
