@@ -41,6 +41,9 @@ save ref
 set wr_singlescale
 set wr_vecnames
 
+* Solve to a few hundred nanovolts
+option reltol=1e-6 vntol=1e-9
+
 * Find the operating point of the small-signal runs
 op
 let op_ref = v(ref)

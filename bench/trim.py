@@ -31,9 +31,9 @@ MISMATCH_RUNS = 2
 
 # Aim each range's centre slope at this target, in V/K. The ambient target centres the box
 # between 0 and 85 C, because the window is asymmetric about 40 C and the curvature negative.
-# It is the centre slope at which the box sweeps of scratch runs at tt, slow_cold, fast_hot
-# and slow_hot, interpolated between codes, had their least box.
-TARGET_SLOPE = {"cooled": 0.0, "ambient": 0.0}
+# It is the mean of the centre slopes at which scratch box sweeps at tt, slow_cold, fast_hot
+# and slow_hot had their least box (19.3, 17.1, 21.1 and 14.9 uV/K).
+TARGET_SLOPE = {"cooled": 0.0, "ambient": 18e-6}
 
 # Solve the sweeps to a few hundred nanovolts, because reltol 1e-4 lets a 1.16 V node hold
 # its old solution for about 100 uV and snap

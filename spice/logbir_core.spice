@@ -32,20 +32,20 @@ xsource21 vd1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8
 xd1 vss vss vd1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xd2 vss vss vd2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* M3, 10 units of W 6.75: W3/W4 near 0.58 at mid code, in weak inversion
-* W 6.75 balances the trim reserve of the cooled range between slow_cold and fast_hot.
+* M3, 10 units of W 6.67: W3/W4 near 0.58 at mid code, in weak inversion
+* W 6.67 balances the trim reserve of the cooled range between slow_cold and fast_hot.
 * M3, M4 and the trim units sit in one isolated p-well (deep n-well) with their bodies on cs34.
 * Without body effect cs34 sits about 35 mV higher, which keeps the input tail saturated at 85 C.
-xm3a vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
-xm3b vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
-xm3c vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
-xm3d vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
-xm3e vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
-xm3f vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
-xm3g vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
-xm3h vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
-xm3i vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
-xm3j vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.75 l=16 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm3a vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=16 ad=1.93 as=1.93 pd=13.92 ps=13.92
+xm3b vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=16 ad=1.93 as=1.93 pd=13.92 ps=13.92
+xm3c vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=16 ad=1.93 as=1.93 pd=13.92 ps=13.92
+xm3d vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=16 ad=1.93 as=1.93 pd=13.92 ps=13.92
+xm3e vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=16 ad=1.93 as=1.93 pd=13.92 ps=13.92
+xm3f vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=16 ad=1.93 as=1.93 pd=13.92 ps=13.92
+xm3g vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=16 ad=1.93 as=1.93 pd=13.92 ps=13.92
+xm3h vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=16 ad=1.93 as=1.93 pd=13.92 ps=13.92
+xm3i vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=16 ad=1.93 as=1.93 pd=13.92 ps=13.92
+xm3j vdd vd1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=6.67 l=16 ad=1.93 as=1.93 pd=13.92 ps=13.92
 
 * M4 fixed part, 9 units of W 8.75
 xm4a d4 vd2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=8.75 l=16 ad=2.54 as=2.54 pd=18.08 ps=18.08
@@ -58,41 +58,42 @@ xm4g d4 vd2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=8.75 l=16 ad=2.54 as=2.54 pd
 xm4h d4 vd2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=8.75 l=16 ad=2.54 as=2.54 pd=18.08 ps=18.08
 xm4i d4 vd2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=8.75 l=16 ad=2.54 as=2.54 pd=18.08 ps=18.08
 
-* M4 trim units, bit k is 2^k units of W 2.49 L 16
-* W4 runs from 156 um at code 0 to 79 um at code 31, and the bits stay inside their windows.
+* M4 trim units, bit k is 2^k units of W 2.37 L 16
+* W4 runs from 152 um at code 0 to 79 um at code 31. W 2.37 keeps bit 4 about 2% inside its
+* window at slow_cold and slow_hot, where the steps are largest.
 * The units sit on M4 and a set bit turns its units off, so ln k is convex in the code and
 * offsets the compression of the square law. Units on M3 left the low bits 28% above weight.
-xm4trim0 d4 gate0 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim1a d4 gate1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim1b d4 gate1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim2a d4 gate2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim2b d4 gate2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim2c d4 gate2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim2d d4 gate2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim3a d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim3b d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim3c d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim3d d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim3e d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim3f d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim3g d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim3h d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim4a d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim4b d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim4c d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim4d d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim4e d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim4f d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim4g d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim4h d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim4i d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim4j d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim4k d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim4l d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim4m d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim4n d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim4o d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
-xm4trim4p d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.49 l=16 ad=0.72 as=0.72 pd=5.56 ps=5.56
+xm4trim0 d4 gate0 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim1a d4 gate1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim1b d4 gate1 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim2a d4 gate2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim2b d4 gate2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim2c d4 gate2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim2d d4 gate2 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim3a d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim3b d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim3c d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim3d d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim3e d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim3f d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim3g d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim3h d4 gate3 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim4a d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim4b d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim4c d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim4d d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim4e d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim4f d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim4g d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim4h d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim4i d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim4j d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim4k d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim4l d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim4m d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim4n d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim4o d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
+xm4trim4p d4 gate4 cs34 cs34 sky130_fd_pr__nfet_01v8_lvt w=2.37 l=16 ad=0.69 as=0.69 pd=5.32 ps=5.32
 
 * input tail, I_T = 4 units
 xtail34a cs34 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

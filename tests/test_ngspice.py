@@ -44,6 +44,12 @@ def test_split_deck_separates_circuit_and_control(bench):
     assert "\nop\n" in f"\n{control}\n"
 
 
+@pytest.mark.parametrize("bench", ["loop", "psrr", "noise"])
+def test_small_signal_decks_tighten_tolerances_before_the_analyses(bench):
+    lines = ngspice.split_deck(ROOT / "bench" / f"{bench}.spice")[1].splitlines()
+    assert lines.index("option reltol=1e-6 vntol=1e-9") < lines.index("op")
+
+
 def test_split_deck_refuses_an_open_control_section():
     with pytest.raises(MeasureError, match="no complete .control section"):
         ngspice.split_deck(CASES / "deck_open_control.spice")
