@@ -103,8 +103,9 @@ def sweep(low, high, step):
 
 
 class Centre:
-    # Centre sweeps of each range and code, run once and shared by the search, the reserve
-    # and the span
+    # Run each range's centre sweep once per code and share it between the search, the reserve
+    # and the span. Three points are too few for the smoothness check, so each sweep starts from
+    # its own settled power-up instead.
 
     def __init__(self, runner):
         self.runner = runner
@@ -134,10 +135,14 @@ def search(centre_sweeps, range_name):
     centre = RANGES[range_name][1]
     target = TARGET_SLOPE[range_name]
 
+    shown = set()
+
     def difference(code):
         slope = centre_sweeps.slope(range_name, code)
-        print(f"{range_name}: code {code:2d} slope {slope * 1e6:+.2f} uV/K at {centre:g} C, "
-              f"{(slope - target) * 1e6:+.2f} uV/K from the target", flush=True)
+        if code not in shown:
+            shown.add(code)
+            print(f"{range_name}: code {code:2d} slope {slope * 1e6:+.2f} uV/K at {centre:g} C, "
+                  f"{(slope - target) * 1e6:+.2f} uV/K from the target", flush=True)
         return slope - target
 
     # Search MSB first, then take the nearer of the two bracketing codes

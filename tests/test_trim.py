@@ -76,3 +76,23 @@ def test_mismatch_mode_without_environment_fails(monkeypatch, capsys):
 
 def test_sweeps_use_tight_tolerances():
     assert trim.sweep(38, 42, 2).splitlines() == ["option reltol=1e-6 vntol=1e-9", "dc temp 38 42 2"]
+
+
+class FakeCentre:
+    # Slope rises by 7 uV/K a code and crosses zero at code 12.4
+    def __init__(self):
+        self.codes = []
+
+    def slope(self, range_name, code, column="ref"):
+        self.codes.append(code)
+        return 7e-6 * (code - 12.4)
+
+
+def test_search_aims_each_range_at_its_target(capsys):
+    centre = FakeCentre()
+    assert trim.search(centre, "cooled") == (12, pytest.approx(-2.8e-6), pytest.approx(86.8e-6))
+    code, landing, reserve = trim.search(centre, "ambient")
+    assert code == 15
+    assert landing == pytest.approx(18.2e-6)
+    assert reserve == pytest.approx(7e-6 * 12.4 + 18e-6)
+    assert "ambient: code 15 lands at +18.20 uV/K" in capsys.readouterr().out

@@ -4,11 +4,11 @@ LOGBIR is a resistorless square-law bandgap reference on SKY130 for the readout 
 
 ## Design
 
-Two diode-connected pnp_05v5_W3p40L3p40 devices D1 and D2 run at a 10:1 current ratio and drive the gates of the NMOS pair M3/M4, which works in weak inversion. A pfet_01v8_lvt mirror of gain G copies M4's current into M2, and the native pair M1/M2 runs in strong inversion from a tail G times that of M3/M4. An error amplifier holds M2's drain `x` at the mirror's diode node `d4` and drives Vref onto M1's gate, so that
+Two diode-connected pnp_05v5_W3p40L3p40 devices D1 and D2 run at a 10:1 current ratio and drive the gates of the NMOS pair M3/M4, which works in weak inversion in an isolated p-well with its body on the common source. A pfet_01v8_lvt mirror of gain G copies M4's current into M2, and the native pair M1/M2, with M2 six times as wide as M1, runs from a tail G times that of M3/M4. An error amplifier holds M2's drain `x` at the mirror's diode node `d4` and drives Vref onto M1's gate, so that
 
-    Vref = VD2 + Vov2 (sqrt(r) - 1),    Vov2 = sqrt(2 G I_T / ((1 + r) beta2))
+    Vref = VD2 + Vov2 (sqrt(6 r) - 1),    Vov2 = sqrt(2 G I_T / ((1 + r) beta2))
 
-where r = I3/I4 is set by the diode voltage difference and by W3/W4. The trim code switches binary units of M4 off, which trims W3/W4 from 0.85 at code 0 to 1.69 at code 31 and so the gain of the PTAT term. The range pin removes units from both G ratios together. A self-biased, resistorless current reference sets I_T and the diode currents, and a start-up circuit turns it on and then off again.
+where r = I3/I4 is set by the diode voltage difference and by W3/W4. The trim code switches binary units of M4 off, which trims W3/W4 from 0.44 at code 0 to 0.85 at code 31 and so the gain of the PTAT term. The range pin removes units from both G ratios together. A self-biased, resistorless current reference sets I_T and the diode currents, and a start-up circuit turns it on and then off again.
 
 ```
  vdd ─┬────────────────┬─────────────────────────────────────────────┐
