@@ -114,19 +114,19 @@ xtrimgaten3 gate3 trim3_buffered vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad
 xtrimgatep4 gate4 trim4_buffered vd2 vd2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtrimgaten4 gate4 trim4_buffered vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* G mirror diode, 8 units
+* G mirror diode, 4 units
 * Units of W 1.5 L 20: L 20 is the longest pfet_01v8_lvt the models bin, and W 1.5 leaves
 * about 100 mV to both M2's Vds and the amplifier's tail at sf, 1.62 V and -40 C.
 xmirror0 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmirror1 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmirror2 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmirror3 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror4 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror5 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror6 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror7 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* G mirror output, 30 fixed units and 2 range units: G = 4, or 3.75 when cool
+* G mirror output, 15 fixed units and 1 range unit: G = 4, or 3.75 when cool
+xmirror4 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmirror5 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmirror6 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmirror7 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmirror8 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmirror9 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmirror10 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -137,32 +137,12 @@ xmirror14 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 
 xmirror15 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmirror16 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmirror17 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror18 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmirror19 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror20 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror21 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror22 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror23 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror24 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror25 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror26 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror27 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror28 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror29 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror30 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror31 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror32 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror33 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror34 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror35 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror36 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror37 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* G mirror range units, off when cool
-* Two units of 32 (6.3% of G) take about 60 uV/K of slope off the cooled range, which the
+* G mirror range unit, off when cool
+* One unit of 16 (6.3% of G) takes about 60 uV/K of slope off the cooled range, which the
 * simulated curvature between the two centres calls for.
-xmirror38 mirror_range d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror39 mirror_range d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmirror18 mirror_range d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmirrorswitchp x cool_buffered mirror_range vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmirrorswitchn x cool_inverted mirror_range vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
