@@ -61,3 +61,38 @@ def test_missing_simulator_fails(run_folder, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(trim.MeasureError, match="ngspice is not on the PATH"):
         trim.Runner().run("probe", trim.code_params(0, 16), "op")
+
+
+def test_unknown_mode_fails(capsys):
+    assert trim.main(["sweep"]) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_mismatch_mode_without_environment_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert trim.main(["slope_mismatch"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_sweeps_use_tight_tolerances():
+    assert trim.sweep(38, 42, 2).splitlines() == ["option reltol=1e-6 vntol=1e-9", "dc temp 38 42 2"]
+
+
+class FakeCentre:
+    # Slope rises by 7 uV/K a code and crosses zero at code 12.4
+    def __init__(self):
+        self.codes = []
+
+    def slope(self, range_name, code, column="ref"):
+        self.codes.append(code)
+        return 7e-6 * (code - 12.4)
+
+
+def test_search_aims_each_range_at_its_target(capsys):
+    centre = FakeCentre()
+    assert trim.search(centre, "cooled") == (12, pytest.approx(-2.8e-6), pytest.approx(86.8e-6))
+    code, landing, reserve = trim.search(centre, "ambient")
+    assert code == 15
+    assert landing == pytest.approx(18.2e-6)
+    assert reserve == pytest.approx(7e-6 * 12.4 + 18e-6)
+    assert "ambient: code 15 lands at +18.20 uV/K" in capsys.readouterr().out
