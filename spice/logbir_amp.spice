@@ -36,9 +36,33 @@ xfollowsource9 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.1
 * Miller compensation from x, 3.9 pF
 xcomp x amp_stage sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
+* floor on the G mirror diode current
+* While vd2 still charges at power-up, M4 carries nothing, d4 floats up past the input pair's
+* range and the follower's pull-up drives Vref to the supply. Sink the shortfall of a replica
+* of the diode below I_B/4 from d4, so that d4 and x stay in range. I4 reads 0.35 to 0.63 I_B
+* at codes 0 and 31 over the four corners, so the floor leaks at most 20 pA once the core runs.
+xreplica_1 replica d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xreplica_2 replica d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xreplica_3 replica d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xreplica_4 replica d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xreplica_diode replica replica vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* compare four replicas with I_B
+xcompare_1 deficit replica vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcompare_2 deficit replica vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcompare_3 deficit replica vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcompare_4 deficit replica vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreference deficit pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sink the deficit from d4, gain 4
+xdeficit deficit deficit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfill d4 deficit vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * estimated wire loads
 cwirevref vref vss 20f
 cwirestage amp_stage vss 5f
 cwiretail amp_tail vss 5f
 cwiremirror amp_mirror vss 5f
+cwirereplica replica vss 3f
+cwiredeficit deficit vss 3f
 .ends logbir_amp

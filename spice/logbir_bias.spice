@@ -3,45 +3,46 @@
 .subckt logbir_bias vdd vss pbias nbias kick
 
 * moderate-inversion pair
-* W10 L20 units, W/L 2 per side at I_B: keeps the pair voltage close to proportional to T
-xpair_diode_1 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_diode_2 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_diode_3 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_diode_4 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* W6 L12 units keep the W/L of the earlier W10 L20 units, which set the pair voltage close to
+* proportional to T, with a third of their gate area on pair_gate. I_B moves by less than 1%.
+xpair_diode_1 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_diode_2 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_diode_3 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_diode_4 diode_drain pair_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 32 units, ratio 8: degenerate sits about 0.12 V below vdd
 * Bodies on degenerate, so the ratio sets the voltage without body effect.
-xpair_wide_1 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_2 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_3 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_4 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_5 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_6 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_7 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_8 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_9 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_10 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_11 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_12 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_13 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_14 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_15 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_16 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_17 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_18 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_19 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_20 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_21 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_22 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_23 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_24 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_25 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_26 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_27 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_28 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_29 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_30 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_31 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair_wide_32 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_wide_1 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_2 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_3 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_4 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_5 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_6 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_7 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_8 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_9 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_10 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_11 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_12 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_13 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_14 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_15 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_16 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_17 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_18 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_19 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_20 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_21 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_22 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_23 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_24 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_25 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_26 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_27 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_28 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_29 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_30 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_31 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_wide_32 wide_drain pair_gate degenerate degenerate sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * cascode the pair
 * n-wells on the sources, like every pfet cascode here
@@ -74,19 +75,19 @@ xgate_diode_8 gate_drain triode_gate degenerate degenerate sky130_fd_pr__pfet_01
 xgate_cascode triode_gate cascode_bias gate_drain gate_drain sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * loop mirror
-* one string of 4 W8 L20 units per branch: W/L 0.1 as before, with a quarter of the gate area
-* A string of L 80 settles the loop with a time constant of about 9 us at tt, where the earlier
-* L 160 strings took 22 us. Strings of L 40 moved I_B by 4%, so the units stay at W8 L20.
-xmirror_diode_1 kick kick mirror_diode_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode_2 mirror_diode_1 kick mirror_diode_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode_3 mirror_diode_2 kick mirror_diode_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode_4 mirror_diode_3 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* one string of 4 W4 L10 units per branch: W/L 0.1 as before, with a quarter of the gate area
+* Shrink kick and pair_gate together. The loop has two slow poles there, and shrinking kick
+* alone made it ring. Both together take the time constant at tt from 8.6 to about 3 us.
+xmirror_diode_1 kick kick mirror_diode_1 vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror_diode_2 mirror_diode_1 kick mirror_diode_2 vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror_diode_3 mirror_diode_2 kick mirror_diode_3 vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror_diode_4 mirror_diode_3 kick vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * copy into the pair diode
-xpair_source_1 pair_feed kick pair_source_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_source_2 pair_source_1 kick pair_source_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_source_3 pair_source_2 kick pair_source_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_source_4 pair_source_3 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_source_1 pair_feed kick pair_source_1 vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpair_source_2 pair_source_1 kick pair_source_2 vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpair_source_3 pair_source_2 kick pair_source_3 vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpair_source_4 pair_source_3 kick vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * nfet_01v8_lvt: its gate is on kick, and only the lower threshold leaves the copy
 * about 0.2 V of drain voltage at slow_cold.
 xpair_cascode pair_gate kick pair_feed vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -94,16 +95,16 @@ xpair_cascode pair_gate kick pair_feed vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 a
 * copy into the gate diode
 * No cascode here: triode_gate sits only 0.27 V above vss at slow_cold, which a copy and a
 * cascode cannot share, and the copy alone keeps I_B within 0.4% of the cascoded value.
-xgate_source_1 triode_gate kick gate_source_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_source_2 gate_source_1 kick gate_source_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_source_3 gate_source_2 kick gate_source_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_source_4 gate_source_3 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_source_1 triode_gate kick gate_source_1 vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgate_source_2 gate_source_1 kick gate_source_2 vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgate_source_3 gate_source_2 kick gate_source_3 vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgate_source_4 gate_source_3 kick vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * copy into pbias
-xpref_source_1 pref_feed kick pref_source_1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpref_source_2 pref_source_1 kick pref_source_2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpref_source_3 pref_source_2 kick pref_source_3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpref_source_4 pref_source_3 kick vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpref_source_1 pref_feed kick pref_source_1 vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpref_source_2 pref_source_1 kick pref_source_2 vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpref_source_3 pref_source_2 kick pref_source_3 vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpref_source_4 pref_source_3 kick vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * nfet_01v8_lvt for the same headroom reason as xpair_cascode
 xpref_cascode pbias kick pref_feed vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
