@@ -58,6 +58,22 @@ xreference deficit pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16
 xdeficit deficit deficit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfill d4 deficit vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* hold amp_stage low until the amplifier tail runs
+* At the end of the supply ramp amp_stage has followed x up through the Miller capacitor, so the
+* follower is off when pbias wakes and its pull-up drives Vref toward the supply. Couple asleep to
+* the supply with about 0.1 pF, so that the hold starts on, and clear it once pbias carries current.
+xpower_on vdd asleep sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xwake awake pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwake_diode awake awake vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclear asleep awake vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold amp_stage asleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bound x below d4
+* When the tails wake with Vref still low, M2 pulls x far below d4, and the Miller capacitor carries
+* the swing back into amp_stage, which winds up and lifts Vref. A pfet_01v8_lvt diode from d4 to x
+* bounds the swing and sees no voltage once the loop settles.
+xclamp x x d4 d4 sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * estimated wire loads
 cwirevref vref vss 20f
 cwirestage amp_stage vss 5f
@@ -65,4 +81,6 @@ cwiretail amp_tail vss 5f
 cwiremirror amp_mirror vss 5f
 cwirereplica replica vss 3f
 cwiredeficit deficit vss 3f
+cwireasleep asleep vss 3f
+cwireawake awake vss 3f
 .ends logbir_amp
