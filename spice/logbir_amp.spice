@@ -41,12 +41,12 @@ xcomp x amp_stage sky130_fd_pr__cap_mim_m3_1 w=53 l=53
 * floor on the G mirror diode current
 * While vd2 still charges at power-up, M4 carries nothing, d4 floats up past the input pair's
 * range and the follower's pull-up drives Vref to the supply. Sink the shortfall of a replica
-* of the diode below I_B/4 from d4, so that d4 and x stay in range. I4 reads 0.35 to 0.63 I_B
-* at codes 0 and 31 over the four corners, so the floor leaks at most 20 pA once the core runs.
-xreplica_1 replica d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xreplica_2 replica d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xreplica_3 replica d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xreplica_4 replica d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* of the diode (the G mirror's own units) below I_B/4 from d4, so that d4 and x stay in range.
+* I4 reads 0.35 to 0.63 I_B at codes 0 and 31, so the floor is off once the core runs.
+xreplica_1 replica d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xreplica_2 replica d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xreplica_3 replica d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xreplica_4 replica d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xreplica_diode replica replica vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * compare four replicas with I_B
