@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before any circuit was drawn. The reviewers worked
 concrete cases by hand with the kit's model numbers, and a second reading of
-the plan added two more cases. Each finding below gives the failing case, its
-severity, the fix in the design, and the bench or run that shows the fix. The
-figures quoted as fixes come from the runs named in the last column.
+the plan added two more cases. The first cut was then reviewed as built, from
+its netlists and the waveforms of its sign-off run, which gave rows 17 to 23.
+Rows 24 to 27 record where the design departs from the specification or the
+plan. Each finding below gives the failing case, its severity, the fix in the
+design, and the bench or run that shows the fix. The figures quoted as fixes
+come from the runs named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -124,9 +127,129 @@ figures quoted as fixes come from the runs named in the last column.
      - change
      - The trim units were moved from M3 to M4 after the review, because unit
        devices on M3 left the low bits 28% above their binary weight. A set
-       bit now turns its M4 units off. This changes the plan and has not been
-       reviewed yet.
-     - Review pending. With units of W 1.99, W3/W4 runs from 0.85 at code 0
-       to 1.69 at code 31. ``signoff sim trim`` at slow_cold gives bit steps
-       of 7.23, 14.5, 29.15, 58.96 and 120.91 uV/K.
+       bit now turns its M4 units off. This changed the plan.
+     - The second review found the trim units on M4 sound (an on unit sees
+       exactly ``vd2``, an off unit sits at 0 V). The units are now W 2.37
+       (row 25).
      - ``trim`` prints each bit's step; project rows ``trim_bit*``
+   * - 17
+     - blocker
+     - Power-up settling took 124 to 175 us against 50 at every corner. The
+       bias loop had two slow nodes, ``kick`` (64 mirror units, about 85 pF)
+       and ``pair_gate`` (36 pair units of W10 L20), and the start-up
+       overcharged ``kick``, so the bias current peaked at 3 to 9 times its
+       final value and Vref was pulled to the supply.
+     - The loop mirror is one string of 4 W4 L10 units per branch and the
+       pair units are W6 L12, both at their old W/L, which shortens the
+       loop's time constant from 8.6 to about 3 us at tt. The start-up injects
+       only the shortfall of the bias current below a fixed current. The
+       amplifier holds ``amp_stage`` low until ``pbias`` runs, floors the
+       G mirror diode current while ``vd2`` charges, and bounds ``x`` below
+       ``d4``.
+     - ``settle_powerup`` at every corner; ``startup`` prints ``peak_mv``,
+       held by the project row ``startup_peak``
+   * - 18
+     - serious
+     - The start-up's pull-up faded near 0.1% of the final bias current at
+       slow_cold, so a slow ramp or a DC solution could leave the bias near
+       its dead state. ngspice's own operating point landed dead at
+       slow_cold.
+     - The start-up compares the bias current in one ``nbias`` unit with a
+       fixed current from a string of long nfets, and injects until the bias
+       reaches 0.6 to 0.8 of its final value, at DC as in a transient.
+     - project rows ``startup_slow_ramp`` and ``settle_slow_ramp`` (100 us
+       ramp) and ``op_live`` (operating point without nodesets) at every
+       corner
+   * - 19
+     - serious
+     - The slow_cold ambient box read 3.968 mV against 4, because the search
+       kept the highest code with a negative centre difference and the
+       trimmed slope landed anywhere in one LSB.
+     - The ambient search aims at a centre slope of +18 uV/K, the slope that
+       centres the box over 0 to 85 C, and takes the nearer of the two
+       bracketing codes. The cooled search aims at zero.
+     - project rows ``box_cooled_design`` and ``box_ambient_design`` (3.5 mV)
+       at every corner; ``trim`` prints the landing slope
+   * - 20
+     - serious
+     - DC sweeps at reltol 1e-4 held their solution until it snapped, so the
+       box sweeps carried a 20 to 30 uV sawtooth and codes were chosen on
+       differences of 2 uV.
+     - The trim sweeps and the loop, psrr and noise runs use reltol 1e-6 and
+       vntol 1e-9. The ``trim`` bench fails a sweep whose residual from a
+       smooth fit steps by more than 3 uV and prints the largest step.
+     - measurement tests with a smooth and a stepped record
+       (``tests/cases/sweep_smooth.txt``, ``sweep_stepped.txt``)
+   * - 21
+     - serious
+     - Both tails sat at the edge of saturation when hot (``cs12`` 0.265 V at
+       fast_hot against a Vdsat of 0.26 V, ``cs34`` 16 mV above Vdsat at
+       slow_hot), and their sag bent the PTAT term.
+     - M2 is six times M1, which lifts ``cs12``. M3, M4 and the trim units sit
+       in an isolated p-well with their bodies on ``cs34``, and the diode
+       sources are 2 and 20 units, which lift ``cs34``.
+     - ``op`` prints both margins from bench replicas; project rows
+       ``tail12_margin`` and ``tail34_margin`` (50 mV) at every corner; the
+       crossing record
+   * - 22
+     - minor
+     - Clearing bit 4 turns on 16 units and pulls charge out of ``vd2``, so
+       Vref dips for a few microseconds after a code change.
+     - None needed for static pins. An on-chip trim search must wait at least
+       10 us after each code change.
+     - a code step in the model's start-up parameters (the model is not
+       built yet)
+   * - 23
+     - minor
+     - ``xgate_source_cascode`` had 66 mV across it at slow_cold.
+     - The cascode is removed. ``triode_gate`` sits only 0.27 V above vss at
+       slow_cold, and the copy alone keeps I_B within 0.4% of the cascoded
+       value.
+     - ``op_live`` and ``psrr`` at every corner
+   * - 24
+     - departure
+     - The specification names nfet_01v8 and pfet_01v8 for the bias. The bias
+       also uses pfet_01v8_hvt for its gate diode and the ``nbias`` copy,
+       pfet_01v8_lvt for its cascodes, and nfet_01v8_lvt for the copies'
+       cascodes.
+     - The hvt gate diode's threshold sits about 60 mV above the triode
+       device's, and that nearly constant offset pulls the current's law to
+       about T^0.65, where the core's curvature nearly vanishes. The lvt
+       cascodes, with their n-wells on their sources and their bias following
+       the degeneration node, keep 0.2 V or more across the cascoded devices
+       at slow_cold, where pfet_01v8 thresholds left no room. The nfet lvt
+       cascodes leave the copies about 0.2 V of drain voltage at slow_cold.
+     - ``psrr``, ``op_live`` and ``startup`` at every corner; the trimmed
+       ``box`` rows
+   * - 25
+     - change
+     - The trim could not reach 20 uV/K beyond zero at both ends of the code
+       range at slow_cold and fast_hot, because the PTAT gain rested on the
+       weak-inversion pair's ratio, whose process spread was about
+       220 uV/K.
+     - M2 is six times M1 and W3/W4 runs from 0.44 at code 0 to 0.85 at
+       code 31, so more of the PTAT gain rests on the width ratio of M1/M2.
+       The bit windows are unchanged.
+     - project rows ``reserve_cooled`` and ``reserve_ambient`` (20 uV/K) at
+       every corner; project row ``slope_mismatch`` prints the sigma of the
+       untrimmed slope over 40 seeds at tt
+   * - 26
+     - departure
+     - The plan draws D1 and D2 in a common-centroid array. Each diode is a
+       single pnp_05v5_W3p40L3p40, so they cannot share a centroid.
+     - They are drawn side by side between dummies. Splitting each diode in
+       two would halve its current density, lower both diode voltages by
+       about 18 mV and cost the input tail the margin it needs at slow_hot,
+       or else double the diode currents again.
+     - ``spread`` over 40 seeds, with the core drawn
+   * - 27
+     - change
+     - The plan's ``logbir_core`` held the error amplifier, its follower and
+       compensation, and the pin buffers, which a drawn gain stage does not
+       need.
+     - They are now the schematic leaves ``logbir_amp`` and ``logbir_pins``.
+       ``logbir_core`` holds the diodes and their sources, the pairs, the
+       trim units and their gate drivers, the G mirror and the tails, and is
+       drawn by ``layout/logbir_core.py``.
+     - ``signoff/logbir_core.toml`` (DRC, LVS, ``core_function``), and every
+       row of ``signoff/logbir.toml`` on the extracted core
