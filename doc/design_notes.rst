@@ -22,31 +22,50 @@ Compensation at ``x``
 
 Miller zero near crossover
   When the output tail grew, the phase margin fell to 27 to 40 deg because the
-  Miller zero moved close to the unity-gain frequency. A 3.9 pF capacitor, a
-  3 uA amplifier tail and a wider input pair moved it back out.
+  Miller zero moved close to the unity-gain frequency. A larger Miller
+  capacitor, a 3 uA amplifier tail and a wider input pair moved it back out.
+
+Phase margin with the wide M2
+  With M2 at six times M1 the phase margin at slow_cold and 5 pF fell to
+  51 deg. The Miller capacitor is now 5.6 pF, which holds the unity-gain
+  frequency near 330 kHz.
 
 Slope falling above 40 C
-  In the first cut the output tail's nfet units (Vdsat about 0.26 V at 85 C)
-  left saturation as ``cs12`` fell to 0.19 V, so G I_T sagged by 1.6 to 2.9%
-  and the ambient box reached 8.6 mV. With an ideal tail in its place the
-  ambient curvature went from -6.3 to +0.8 uV/K2. M2 is now twice M1, which
-  lowers Vov2 and lifts ``cs12`` to 0.25 V at 85 C.
+  In the first cut the output tail's nfet units left saturation as ``cs12``
+  fell to 0.19 V at 85 C, so G I_T sagged by 1.6 to 2.9% and the ambient box
+  reached 8.6 mV. With an ideal tail in its place the ambient curvature went
+  from -6.3 to +0.8 uV/K2. Widening M2 against M1 lowers Vov2 and lifts
+  ``cs12``.
+
+Tail sag that corrected curvature
+  Raising ``cs34`` alone made the ambient curvature worse. Wider M3 and M4
+  went from -2.9 to -3.9 uV/K2 at tt, and their bodies on ``cs34`` to
+  -3.5 uV/K2. The input tail's sag at 85 C raises M1/M2's current ratio and
+  bends the PTAT term up, while the output tail's sag bends it down. Scratch
+  runs with an ideal input tail gave -4.1 uV/K2 and with an ideal output tail
+  -2.0 uV/K2. Both tails are now stiff. The pair's bodies on ``cs34``, in an
+  isolated p-well, and two diode source units on D2 lift ``cs34``, and M2 at
+  six times M1 lifts ``cs12``. The curvature is now -2.3 to -2.6 uV/K2.
+
+Tail margin and width
+  A tail unit's gate is on ``nbias``, so a wider unit carries more current at
+  the same vdsat. The tails' margins come from their source nodes, not from
+  their widths.
+
+M2 near triode at sf and -40 C
+  With M2 at six times M1 and the lower W3/W4, I4 and the G mirror's Vsg
+  rose, ``cs12`` rose too, and M2 kept 3.5 mV of margin in a scratch run at
+  sf, 1.62 V and -40 C. G mirror units of W 1.5 leave M2 and the amplifier
+  tail about 100 mV each there.
+
+Model bins
+  pfet_01v8_lvt has no model bin at L 40, so the G mirror stays at L 20.
 
 Trim steps off their binary weight
   Narrow trim units on M3 were weak in weak inversion, so the carries from
   code 7 to 8 and 15 to 16 stepped 7.3 to 7.7 mV against about 2 mV
   elsewhere. Every bit is now 2^k equal units, and on M4 a set bit turns its
   units off, which keeps each step within 10% of its weight.
-
-Power-up slowed by bias load
-  Larger tails put more gate area on ``nbias`` and stretched the power-up to
-  66 us with the first bias. Native M1/M2 at L 16 keep the tails at 19 units
-  for the same Vov2.
-
-Model bins
-  pfet_01v8_lvt has no model bin at L 40, so the G mirror stays at L 20. Units
-  of W 1 broke the amplifier's input range at slow_cold and units of W 0.5
-  left M2 0.1 V of margin, so the mirror uses W 0.7.
 
 Error amplifier output stage
   A native NMOS source follower cannot reach Vref at 1.62 V once its body
@@ -60,35 +79,56 @@ Range step
   -41.5 mV at tt. Once the output tail stayed saturated, one unit of 16 in
   both G ratios is enough.
 
-Trim codes near the top
-  With the final bias the trim search landed on codes 25 and 26 at tt, about
-  0.8 of a G unit short of PTAT gain. One more fixed unit in both G ratios
-  (G = 4, or 3.75 cooled) moves the codes toward mid scale and lifts Vref
-  away from the 1.10 V limit.
+Trim reserve short of the process spread
+  The first cut's search landed on codes 1 and 30 at slow_cold and fast_hot,
+  one code from the ends, because the PTAT gain rested on the weak-inversion
+  pair's ratio and moved by about 220 uV/K from ss to ff. Scratch sweeps of
+  codes 0 and 31 at slow_cold and fast_hot gave these cooled reserves. With
+  the bodies on ``cs34``, two D2 source units and M2 at two times M1 they
+  were 22.6 and 11.8 uV/K. M2 at three times M1 gave 52.4 and -8.1 uV/K with
+  M3 units of W 7.1, and 15.2 and 19.6 uV/K with W 7.57. M2 at six times M1
+  with M3 units of W 5.7 gave 19.4 and 23.5 uV/K. Carrying more of the PTAT
+  gain on M2/M1's width ratio narrows its process spread. Pair units 1.25
+  times wider, trim units of W 2.37 and M3 units of W 6.67 now give the
+  reserve rows at every corner.
 
-Trim span short of the process spread
-  With trim units of W 1.4 the span was 8.5%, and the sign-off run before this
-  change put the slow_cold codes at 0, where ``slope_cooled`` read 62.7 uV/K.
-  At code 16 the untrimmed ambient slope reads +96 uV/K at ss, +24 uV/K at tt
-  and -52 uV/K at ff (1.62 to 1.98 V, scratch runs), while VD2's slope moves
-  by less than 5 uV/K, so the PTAT term carries the spread. Three sizings
-  were tried with ``signoff sim trim`` at every corner. Units of W 2.44
-  covered every corner with codes 4 to 28 but put bit 0 at 8.5 uV/K and bit 4
-  at 142 uV/K at slow_cold, outside their windows. Units of W 1.93 with M3 at
-  103.5 um landed on codes 3 to 31, and M3 units of W 7.3 with trim units of
-  W 1.99 on codes 0 to 28. Units of W 1.99 with M3 units of W 7.1 keep every
-  bit inside its window and land on codes 1 to 30. That leaves one code to
-  spare at each end, not the two codes and three sigma of mismatch that the
-  plan asks for.
+Trim bits out of their windows
+  Trim units of W 2.49 put bit 4 at 126.96 uV/K at slow_hot and the span at
+  14.34% at fast_hot, outside their windows. Units of W 2.37, with M3 at
+  W 6.67 to re-centre the codes, bring both back inside.
 
-Ambient box at slow_cold
-  The trimmed ambient box is the tightest row at slow_cold. The sign-off run
-  of 2026-12-24 reads 3.968 mV against 4 mV, and the trim sizings of the note
-  above gave 4.35, 4.014 and 4.125 mV. A scratch sweep at ss and 1.62 V
-  splits the curvature into -0.75 uV/K2 from VD2 and -0.93 uV/K2 from the
-  PTAT term, whose bend grows toward 85 C. A power law of the measured
-  exponent would bend the PTAT term the other way, so the cause lies in the
-  pair or the bias current's temperature law and is not found yet.
+Ambient box
+  The first cut's ambient box at slow_cold read 3.968 mV against 4 mV,
+  because the trimmed slope landed anywhere in one LSB and the tails' sag
+  bent the PTAT term. The ambient search now aims at +18 uV/K, the mean of
+  the centre slopes that gave the least box in scratch sweeps at the four
+  corners (14.9 to 21.1 uV/K), and takes the nearer bracketing code.
+
+Drawn core
+----------
+
+Diode ring contacts
+  The first contacts on the diode's collector and base rings ran into the
+  ring corners, where contacts from two sides overlapped, and both DRC decks
+  failed (KLayout's ct.1 and ct.2, Magic's mcon.1 and mcon.2). Each side's
+  row of contacts now stops short of the corners.
+
+Guard-ring ties
+  The first layout tied each row's guard rings only at its left end through
+  li1, several kilohms along a 180 um row. A met2 strap with contacts in every
+  gap between units now ties the rings along the whole row.
+
+Layout fault
+  The first planted layout fault wired a bit 1 unit to gate 0. Once the
+  script checked its own pattern counts, that slip stopped the build before
+  LVS. The fault now exchanges the gate nets of trim bits 3 and 4, which only
+  LVS can see.
+
+Wire load
+  The extracted core carries about 3 pF of wiring (``d4`` alone 643 fF)
+  against about 100 fF of estimates in the first cut's schematic. Range
+  settling at fast_hot slowed from 1.24 to 2.38 us and the slow_cold phase
+  margin fell by 2 deg, both inside their limits.
 
 Bias and start-up
 -----------------
