@@ -11,12 +11,12 @@ Two diode-connected pnp_05v5_W3p40L3p40 devices D1 and D2 run at a 10:1 current 
 where r = I3/I4 is set by the diode voltage difference and by W3/W4. The trim code switches binary units of M4 off, which trims W3/W4 from 0.44 at code 0 to 0.85 at code 31 and so the gain of the PTAT term. The range pin removes units from both G ratios together. A self-biased, resistorless current reference sets I_T and the diode currents, and a start-up circuit turns it on and then off again.
 
 ```
- vdd ─┬────────────────┬─────────────────────────────────────────────┐
-  logbir_startup ──► logbir_bias ── pbias, nbias ──►  logbir_core
-      (kick)                                        1:10 pfet_01v8 ──► D1, D2 (pnp_05v5_W3p40L3p40)
-                                                    VD1, VD2 ──► M3 (trim[4:0]) / M4, tail I_T
+ vdd ─┬──────────────────┬──────────────────────────────────────────┐
+  logbir_startup ──► logbir_bias ── pbias, nbias ──► logbir_core (drawn)
+      (kick)                                        2:20 pfet_01v8 ──► D2, D1 (pnp_05v5_W3p40L3p40)
+  logbir_pins ── cool, trim[4:0] buffered ──►       VD1, VD2 ──► M3 / M4 (trim units), tail I_T
                                                     M4 ──► G mirror (cool) ──► x ◄── M2 ; M1/M2 tail G I_T (cool)
-                                                    x, d4 ──► error amplifier ──► vref ──► M1 gate, 1 to 5 pF
+                                      logbir_amp ◄── x, d4 ; logbir_amp ──► vref ──► M1 gate, 1 to 5 pF
 ```
 
 ## Ports
@@ -67,24 +67,30 @@ Every figure below comes from the sign-off run that `.ci/run` made on a clean cl
 | Path | Contents |
 |---|---|
 | spice/logbir.spice | top level, instances only |
-| spice/logbir_core.spice | diodes, pairs, trim units, G mirror, tails, error amplifier |
+| spice/logbir_core.spice | diodes and their sources, M1 to M4, trim units and their gate drivers, G mirror, tails (drawn) |
+| spice/logbir_amp.spice | error amplifier, follower, compensation and power-up hold |
+| spice/logbir_pins.spice | range and trim pin buffers |
 | spice/logbir_bias.spice | self-biased current reference |
 | spice/logbir_startup.spice | start-up |
+| layout/ | the core's layout script and its view script |
 | bench/ | ngspice benches, the trim search and the measurement code |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code |
-| doc/ | design review and design notes |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| crossings/ | the crossing configuration, its generator and its record |
+| tests/ | tests of the measurement code, and the planted faults |
+| doc/ | design review, design notes and the layout view |
 
 ## Tools
 
-You need ngspice 45, Python 3 with numpy and pytest, GNU make, the SKY130 kit (sky130A) under `PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` judges every row of the specification over corners and mismatch and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which CI prints.
+You need ngspice 45, Python 3 with numpy and pytest, GNU make, the SKY130 kit (sky130A) under `PDK_ROOT`, Magic, netgen and KLayout, a Python with the klayout module in `PYTHON_EXE`, and `signoff`, the project's sign-off tool. `signoff` judges every row of the specification over corners and mismatch and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which CI prints.
 
-On a fresh machine, run the sign-off with
+On a fresh machine, draw the core and run the sign-off with
 
+    make gds
     make signoff
+    make signoff CONFIG=signoff/logbir_core.toml
 
 and the tests with
 
     make test
 
-`make sim BENCH=op CORNER=tt` runs one bench at one corner while you design.
+`make sim BENCH=op CORNER=tt` runs one bench at one corner while you design. `make crossings` runs `op`, `startup` and `range_step` at the crossings of the specification's ranges outside CI and rewrites `crossings/record.md`. `make layout-png` redraws the layout view.
