@@ -17,21 +17,21 @@ PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 
 # Units of the schematic
 Unit = namedtuple("Unit", "flavour width length count pattern")
-SOURCE = Unit("pfet_01v8", 4, 8, 11, r"xsource\d+")
-M3 = Unit("nfet_01v8_lvt", 7.1, 16, 15, r"xm3[a-z]")
-M4 = Unit("nfet_01v8_lvt", 7, 16, 9, r"xm4[a-z]")
-TRIM = Unit("nfet_01v8_lvt", 1.99, 16, 31, r"xm4trim\d[a-z]?")
+SOURCE = Unit("pfet_01v8", 4, 8, 22, r"xsource\d+")
+M3 = Unit("nfet_01v8_lvt", 6.67, 16, 10, r"xm3[a-z]")
+M4 = Unit("nfet_01v8_lvt", 8.75, 16, 9, r"xm4[a-z]")
+TRIM = Unit("nfet_01v8_lvt", 2.37, 16, 31, r"xm4trim\d[a-z]?")
 TAIL_INPUT = Unit("nfet_01v8", 2, 8, 4, r"xtail34[a-z]")
 TAIL_OUTPUT = Unit("nfet_01v8", 2, 8, 15, r"xtail12[a-z]")
 TAIL_RANGE = Unit("nfet_01v8", 2, 8, 1, r"xtail12range")
 TAIL_SWITCH = Unit("nfet_01v8", 1, 0.5, 1, r"xtailswitch")
-MIRROR_DIODE = Unit("pfet_01v8_lvt", 0.7, 20, 4, r"xmirror[0-3]")
-MIRROR_OUTPUT = Unit("pfet_01v8_lvt", 0.7, 20, 15, r"xmirror(?:[4-9]|1[0-79])")
-MIRROR_RANGE = Unit("pfet_01v8_lvt", 0.7, 20, 1, r"xmirror18")
+MIRROR_DIODE = Unit("pfet_01v8_lvt", 1.5, 20, 4, r"xmirror[0-3]")
+MIRROR_OUTPUT = Unit("pfet_01v8_lvt", 1.5, 20, 15, r"xmirror(?:[4-9]|1[0-79])")
+MIRROR_RANGE = Unit("pfet_01v8_lvt", 1.5, 20, 1, r"xmirror18")
 SWITCH_P = Unit("pfet_01v8_lvt", 1, 0.35, 1, r"xmirrorswitchp")
 SWITCH_N = Unit("nfet_01v8_lvt", 1, 0.15, 1, r"xmirrorswitchn")
-M1 = Unit("nfet_05v0_nvt", 2, 16, 2, r"xm1b?")
-M2 = Unit("nfet_05v0_nvt", 2, 16, 4, r"xm2[b-d]?")
+M1 = Unit("nfet_05v0_nvt", 2, 16, 2, r"xm1[a-z]")
+M2 = Unit("nfet_05v0_nvt", 2, 16, 12, r"xm2[a-z]")
 DRIVER_P = Unit("pfet_01v8_lvt", 0.42, 0.35, 5, r"xtrimgatep\d")
 DRIVER_N = Unit("nfet_01v8", 0.42, 0.5, 5, r"xtrimgaten\d")
 DIODE = Unit("pnp_05v5_W3p40L3p40", 3.4, 3.4, 2, r"xd[12]")
@@ -43,22 +43,20 @@ TRIM_BITS = 5
 # Placement patterns
 # Each letter is one unit and d a shorted dummy. Every array is point symmetric about its centre,
 # except that a group of odd count puts its odd unit next to the centre.
-# Input pair: a M3, b M4, digits the M4 trim bits
+# Input pair: a M3, b M4, digits the M4 trim bits, all in one isolated p-well on cs34
 PAIR_ROWS = [
-    "d43424341d",
-    "d34240434d",
-    "dabaabaabd",
-    "dababaabad",
-    "dbaabaabad",
-    "d434d4243d",
-    "d14342434d",
+    "d434a42b434d",
+    "d4ab3a2ba34d",
+    "dab41b014bad",
+    "d43ab2a3ba4d",
+    "d434b24a434d",
 ]
 # Diodes: A D1, B D2
 DIODE_ROWS = ["dABd"]
 # Diode sources: s D1's, T D2's
-SOURCE_ROWS = ["dsssssTsssssd"]
+SOURCE_ROWS = ["dsssssTsssssd", "dsssssTsssssd"]
 # Output pair: A M1, B M2
-OUTPUT_ROWS = ["dBABBABd"]
+OUTPUT_ROWS = ["dBBBABBBd", "dBBBABBBd"]
 # Tails: i input, o output, r output range unit
 TAIL_ROWS = ["dooiorooiood", "dooiooooiood"]
 # G mirror: a diode, o output, R range unit, S range switch
@@ -76,9 +74,20 @@ STUB = 260
 CLEAR = 500
 SPINE_PITCH = 1000
 SPINE_WIDTH = 500
+# Deep n-well of the input pair: its n-well ring reaches this far outside and inside its edge
+WELL_OUTSIDE = 600
+WELL_INSIDE = 1500
+WELL_INDENT = 3500
+WELL_MARGIN = 2500
+WELL_SPACE = 5000
+TAP_PITCH = 5000
 
 # Layers
 NWELL = (64, 20)
+DNWELL = (64, 18)
+TAP = (65, 44)
+NSDM = (93, 44)
+LICON = (66, 44)
 HVI = (75, 20)
 LI = (67, 20)
 MCON = (67, 44)
@@ -284,11 +293,12 @@ RowUnit = namedtuple("RowUnit", "part nets unit letter")
 
 
 class Row:
-    def __init__(self, units, ring_net=None, well=False, thick=False):
+    def __init__(self, units, ring_net=None, well=False, thick=False, isolated=False):
         self.units = units
         self.ring_net = ring_net
         self.well = well
         self.thick = thick
+        self.isolated = isolated
 
 
 def draw_row(drawing, row, base, left):
@@ -380,6 +390,33 @@ def draw_row(drawing, row, base, left):
     return top, right
 
 
+def draw_isolation(drawing, left, bottom, right, top):
+    say("deep n-well %.3f um by %.3f um, its ring on vdd" % ((right - left) / 1000, (top - bottom) / 1000))
+    drawing.box(DNWELL, left, bottom, right, top)
+
+    # Draw the n-well ring over the deep n-well's edge
+    ring = db.Region(db.Box(left - WELL_OUTSIDE, bottom - WELL_OUTSIDE, right + WELL_OUTSIDE, top + WELL_OUTSIDE))
+    ring -= db.Region(db.Box(left + WELL_INSIDE, bottom + WELL_INSIDE, right - WELL_INSIDE, top - WELL_INSIDE))
+    drawing.top.shapes(drawing.layer(NWELL)).insert(ring)
+
+    # Tap the ring along its bottom and top and tie it to vdd
+    first = left + 1000
+    count = (right - 1000 - first) // TAP_PITCH + 1
+    spine = drawing.spines["vdd"]
+    for y in (bottom + 450, top - 450):
+        for index in range(count):
+            x = first + index * TAP_PITCH
+            drawing.centred(TAP, x, y, 430, 430)
+            drawing.centred(NSDM, x, y, 700, 700)
+            drawing.centred(LICON, x, y, 170, 170)
+            drawing.mcon(x, y)
+        drawing.box(MET1, first - 165, y - 165, first + (count - 1) * TAP_PITCH + 165, y + 165)
+        drawing.via1(first, y)
+        drawing.box(MET2, spine - 200, y - TRACK // 2, first + 160, y + TRACK // 2)
+        drawing.via2(spine, y)
+    return right + WELL_OUTSIDE
+
+
 def spine_order(net):
     return SPINES.index(net)
 
@@ -418,10 +455,10 @@ def draw():
     def dummy(unit, rail="vss"):
         return RowUnit(parts[cell_name(unit)], {0: rail, 1: rail, 2: rail}, None, None)
 
-    def array(patterns, table, ring=None, well=False, thick=False):
+    def array(patterns, table, ring=None, well=False, thick=False, isolated=False):
         for pattern in patterns:
             units = [table[letter]._replace(letter=letter) for letter in pattern]
-            rows.append(Row(units, ring, well, thick))
+            rows.append(Row(units, ring, well, thick, isolated))
 
     rows = []
     diode = diode_part(drawing)
@@ -447,7 +484,7 @@ def draw():
         "4": mos(DRIVER_N, "trim4_buffered", "gate4", "vss"),
         "n": mos(SWITCH_N, "cool_inverted", "x", "mirror_range"),
         "t": mos(TAIL_SWITCH, "cool_inverted", "cs12", "tail_range")}, "vss")
-    # Give the trim rows dummies of their own size and the M3 and M4 rows dummies of M3's
+    # Short the pair's dummies to cs34, since they share its isolated p-well
     pair = {
         "a": mos(M3, "vd1", "vdd", "cs34"),
         "b": mos(M4, "vd2", "d4", "cs34"),
@@ -456,8 +493,7 @@ def draw():
         "2": mos(TRIM, "gate2", "d4", "cs34"),
         "3": mos(TRIM, "gate3", "d4", "cs34"),
         "4": mos(TRIM, "gate4", "d4", "cs34")}
-    for pattern in PAIR_ROWS:
-        array([pattern], dict(pair, d=dummy(M3 if "a" in pattern else TRIM)), "vss")
+    array(PAIR_ROWS, dict(pair, d=dummy(M3, "cs34")), "cs34", isolated=True)
     array(OUTPUT_ROWS, {
         "A": mos(M1, "vref", "vdd", "cs12"),
         "B": mos(M2, "vd2", "x", "cs12"),
@@ -484,10 +520,26 @@ def draw():
     # Stack the rows
     y = 0
     widest = 0
+    well_bottom = None
+    well_right = 0
     for number, row in enumerate(rows):
-        y, right = draw_row(drawing, row, y + 1000, array_left)
+        if row.isolated and well_bottom is None:
+            well_bottom = y + WELL_SPACE
+            y = well_bottom + WELL_MARGIN - 1000
+        if not row.isolated and well_bottom is not None:
+            well_top = y + WELL_INSIDE + CLEAR
+            right = draw_isolation(drawing, array_left, well_bottom, well_right + WELL_MARGIN + WELL_INSIDE, well_top)
+            widest = max(widest, right)
+            y = well_top + WELL_OUTSIDE + WELL_SPACE
+            well_bottom = None
+        left = array_left + WELL_INDENT if row.isolated else array_left
+        y, right = draw_row(drawing, row, y + 1000, left)
         widest = max(widest, right)
+        if row.isolated:
+            well_right = max(well_right, right)
         say("row %d: %d units, top at %.3f um" % (number + 1, len(row.units), y / 1000))
+    if well_bottom is not None:
+        fail("the isolated rows must not end the stack")
     height = y + 1000
 
     # Draw and label the spines

@@ -4,6 +4,7 @@ import pya
 
 # Show the drawn layers that tell the units and wiring apart
 LAYERS = [
+    ("dnwell", 64, 18, 0xc0c0c0, 3),
     ("nwell", 64, 20, 0x4080ff, 3),
     ("diff", 65, 20, 0x20c020, 0),
     ("tap", 65, 44, 0x208020, 0),
