@@ -1,6 +1,6 @@
 * LOGBIR error amplifier
 
-.subckt logbir_amp vdd vss vref x d4 pbias
+.subckt logbir_amp vdd vss vref x d4 pbias ready
 
 * error amplifier tail, 6 units of I_B
 * 3 uA gives the input pair enough gm to keep the Miller zero well above the unity-gain frequency.
@@ -69,6 +69,13 @@ xwake awake pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.5
 xwake_diode awake awake vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclear asleep awake vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhold amp_stage asleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold x high until the bias is ready
+* Lift x above d4 rather than pull amp_stage down, so that the amplifier itself keeps Vref low
+* and x never winds up below d4. As ready rises, the hold's current fades and stands in for
+* M2's surplus while Vref climbs, so the loop never slews. W1 L1 holds x against a bias that
+* overshoots 5 times at tt, where W1 L4 let go.
+xhold_x x ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bound x below d4
 * When the tails wake with Vref still low, M2 pulls x far below d4, and the Miller capacitor carries
