@@ -141,8 +141,9 @@ Supply sensitivity of 11%/V
 
 Feedthrough at 1 kHz
   The cascode's gate-drain overlap carried the supply swing on ``pbias`` into
-  ``kick``, and the loop amplified it to 1.5 to 3.2%/V. A 0.5 pF MIM
-  capacitor from the supply to the degeneration node cancels it at tt.
+  ``kick``, and the loop amplified it to 1.5 to 3.2%/V. The bias has no
+  capacitor from the supply to the degeneration node. The supply rejection
+  row is met without one.
 
 Second stable state
   In a supply-ramp transient the degeneration node floated high with the
@@ -189,12 +190,54 @@ Cascode headroom at slow_cold
   which keeps 0.2 V or more across the cascoded devices and gives 45.9 dB.
 
 Slow settling of the bias
-  The loop mirror's gate ``kick`` carries about 10,000 um2 of gate, 60 to
-  90 pF, driven by a diode of about 5 uS, and the start-up lets go with the
-  current still several times its final value. In the sign-off run of
-  2026-12-24 Vref takes 124 to 175 us to settle after power-up, so the
-  power-up settling row stays open. A twice-current version of
-  the loop showed a second, nearly stuck state and was dropped.
+  The loop mirror's gate ``kick`` carried about 10,000 um2 of gate and the
+  pair's gate ``pair_gate`` about 7,200 um2, so the loop had two slow poles.
+  The start-up let go with the current several times its final value, and
+  in the sign-off run of 2026-12-24 before this change Vref took 124 to
+  175 us to settle after power-up. Shortening the mirror alone to one string
+  of 4 W8 L20 units per branch gave 69 to 87 us, and shrinking it further
+  alone made the loop ring. The mirror (W4 L10) and the pair (W6 L12) now
+  shrink together at their old W/L, which takes the loop's time constant at
+  tt from 8.6 to about 3 us and moves I_B by less than 1%.
+
+Fast ``kick``
+  With an ideal unity buffer on ``kick`` and 0.5 to 2 pF left there, the
+  bias loop oscillated, because the pair's positive gain of up to 8 outran
+  the degeneration. A native follower on ``kick`` rang and relaxed. Neither
+  is in the design.
+
+Start-up by the pair gate
+  Injecting by pulling ``pair_gate`` down deadlocked, because the cascode
+  bias sink is gated by ``kick`` and the cascodes stayed shut. A release
+  sensed on ``pbias`` limited itself, because ``pbias`` carries the injected
+  current too. The start-up now senses the current of one ``nbias`` unit
+  against a fixed current and drives ``kick``.
+
+Vref at the supply during power-up
+  The bias current still overshoots 2.6 to 6.4 times its final value at
+  power-up, and Vref followed it to the supply. Three causes were found in
+  turn. While ``vd2`` charges, M4 carries nothing, ``d4`` floats above the
+  amplifier's input range and the follower drives Vref up, so the amplifier
+  now floors the G mirror diode current. ``pbias`` wakes before the tails,
+  with ``amp_stage`` already high, so the amplifier holds ``amp_stage`` low
+  until ``pbias`` runs and bounds ``x`` below ``d4``. Those two left 84 to
+  288 mV. The start-up now also holds a ``ready`` net low while it injects
+  and lets it rise over several microseconds, and ``ready`` lifts ``x``
+  above ``d4`` meanwhile, so the amplifier keeps Vref low until the bias
+  has come back. Capping the injection instead cut the overshoot but made
+  the peak worse (308 to 460 mV), because the large bias nodes then slewed
+  slowly and the amplifier wound up.
+
+Cascode on the gate-diode copy
+  ``xgate_source_cascode`` had 66 mV across it at slow_cold, because
+  ``triode_gate`` sits only 0.27 V above vss there. It is removed, and the
+  copy alone keeps I_B within 0.4% of the cascoded value.
+
+Bias mismatch and the slope
+  Smaller bias units raised the untrimmed spread from 0.00251 to 0.00423
+  sigma/mean and the untrimmed slope's mismatch sigma at tt. On 24 seeds the
+  slope moves about 6.9 uV/K per 1% of the bias current, whose sigma was
+  0.86% before the shrink. The core adds about 4.3 uV/K.
 
 Loop gain of the second bias
   With the triode gate diode sourced at the supply, the triode's own
@@ -250,16 +293,26 @@ Seed order
   before the header.
 
 Dead operating points at slow_cold
-  With the second bias, ngspice's operating-point search fails at slow_cold
-  under the kit's settings (``ngbehavior=hsa``) and its fallback lands in the
-  zero-current state, so ``.op``, ``.ac``, ``.noise`` and ``.dc`` found Vref
-  near 0.15 V while a transient settled at 1.11 V. A guess for Vref alone did
-  not fix the cooled range. The loop, psrr and noise benches and every trim
-  sweep now settle a power-up first, write its node voltages with
-  ``wrnodev``, and solve their operating point from them as ``.nodeset``. Each
-  bench still compares its operating point with a settled transient. The
-  start-up itself still leaves ngspice's unaided operating point in the wrong
-  state at that corner.
+  With the second bias, ngspice's operating-point search failed at slow_cold
+  under the kit's settings (``ngbehavior=hsa``) and its fallback landed in
+  the zero-current state. The loop, psrr and noise benches and every trim
+  sweep settle a power-up first, write its node voltages with ``wrnodev``,
+  and solve their operating point from them as ``.nodeset``. Since the
+  start-up senses the bias current at DC, the unaided operating point lands
+  live at every corner, which the ``op_live`` row holds.
+
+Sawtooth in the trim sweeps
+  At reltol 1e-4 a DC temperature sweep held its solution until it snapped,
+  so the box sweeps carried a 20 to 30 uV sawtooth. The sweeps and the
+  small-signal runs now use reltol 1e-6 and vntol 1e-9, and the trim bench
+  fails a sweep whose residual from a smooth fit steps by more than 3 uV. A
+  degree-4 fit flagged the bend of the ambient curve near 85 C as a 2.26 uV
+  step at tt, so the box sweeps are fitted with degree 6.
+
+Faults in a drawn block
+  A fault that patches only the schematic of a drawn block changes nothing
+  on the extracted core, or breaks the LVS match. ``swapped_diodes`` swaps
+  the pair's gate nets in both the schematic and the layout script.
 
 Windows shorter than the bias settling
   The second bias takes about 200 us to settle, so the op bench's read-out at
