@@ -145,7 +145,9 @@ come from the runs named in the last column.
        only the shortfall of the bias current below a fixed current. The
        amplifier holds ``amp_stage`` low until ``pbias`` runs, floors the
        G mirror diode current while ``vd2`` charges, and bounds ``x`` below
-       ``d4``.
+       ``d4``. The start-up holds a ``ready`` net low while it injects, and
+       ``ready`` lifts ``x`` above ``d4`` until the bias has come back from
+       its overshoot, so Vref stays low meanwhile.
      - ``settle_powerup`` at every corner; ``startup`` prints ``peak_mv``,
        held by the project row ``startup_peak``
    * - 18
