@@ -120,13 +120,19 @@ def op(folder):
         show(name, measure.window_mean(time, margin, start, stop), 4)
 
 
-def startup(folder):
-    started, final, window = start_figures(folder, "startup")
+def power_up(folder, stem, unmeasured):
+    # Print whether a power-up started, its settling and its peak, and return the final state
+    started, final, window = start_figures(folder, stem)
     show("started", 1 if started else 0, 0)
     if not started:
-        raise MeasureError("no start-up, so settle_us and residual_pct are not measured")
+        raise MeasureError(f"no start-up, so {unmeasured} not measured")
     show("settle_us", measure.settle_time(window["time"], window["ref"], final["ref"], BAND, 0.0) * 1e6, 2)
     show("peak_mv", measure.peak_above(window["time"], window["ref"], final["ref"], 0.0) * 1e3, 2)
+    return final
+
+
+def startup(folder):
+    final = power_up(folder, "startup", "settle_us, peak_mv and residual_pct are")
 
     # Add the drain junction and GIDL currents to the channel current, because the junction
     # leakage dominates once the injector is off. With the kit's pfet, id - ibd + igidl equals
@@ -137,12 +143,7 @@ def startup(folder):
 
 
 def startup_slow(folder):
-    started, final, window = start_figures(folder, "startup_slow")
-    show("started", 1 if started else 0, 0)
-    if not started:
-        raise MeasureError("no start-up on the slow ramp, so settle_us is not measured")
-    show("settle_us", measure.settle_time(window["time"], window["ref"], final["ref"], BAND, 0.0) * 1e6, 2)
-    show("peak_mv", measure.peak_above(window["time"], window["ref"], final["ref"], 0.0) * 1e3, 2)
+    power_up(folder, "startup_slow", "settle_us and peak_mv on the slow ramp are")
 
 
 def op_unaided(folder):
