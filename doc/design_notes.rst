@@ -228,6 +228,16 @@ Vref at the supply during power-up
   the peak worse (308 to 460 mV), because the large bias nodes then slewed
   slowly and the amplifier wound up.
 
+Release of the power-up hold
+  A hold on ``amp_stage`` that ended with the injection, plus about 3 us,
+  still let Vref peak 200 to 315 mV, because the bias current needs about
+  7 us to come back from its overshoot. Holding ``amp_stage`` longer wound
+  the amplifier up, because M2 pulled ``x`` 0.6 V below ``d4``. The hold now
+  lifts ``x`` above ``d4`` through a W1 L1 pfet (W1 L4 let go at tt), timed
+  by a 0.72 pF capacitor that the start-up empties and a copy of I_FIX
+  refills at 0.03 to 0.045 V/us. A release 1.25 times faster made the core
+  loop slew and ring by 459 mV at tt, so keep the ramp this slow.
+
 Cascode on the gate-diode copy
   ``xgate_source_cascode`` had 66 mV across it at slow_cold, because
   ``triode_gate`` sits only 0.27 V above vss there. It is removed, and the
