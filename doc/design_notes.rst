@@ -238,6 +238,16 @@ Release of the power-up hold
   refills at 0.03 to 0.045 V/us. A release 1.25 times faster made the core
   loop slew and ring by 459 mV at tt, so keep the ramp this slow.
 
+Start-up relaxing at ff and cold
+  The first release point, I_B equal to I_FIX, sat at 0.6 to 0.8 of the final
+  current at the corners' own temperatures, but I_FIX rises and I_B falls
+  toward the cold end. At ff, 1.98 V and -20 C the start-up and the bias
+  relaxed against each other, Vref moved by 98 mV with a period of about
+  6 us, and the trim bench's transient check at fast_hot failed in the CI
+  run of 2026-12-24. Two sense units on ``nbias`` now release at I_FIX/2.
+  There Vref still peaks 404 to 514 mV at power-up, which is listed as
+  pending.
+
 Cascode on the gate-diode copy
   ``xgate_source_cascode`` had 66 mV across it at slow_cold, because
   ``triode_gate`` sits only 0.27 V above vss there. It is removed, and the

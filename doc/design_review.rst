@@ -158,7 +158,7 @@ come from the runs named in the last column.
        slow_cold.
      - The start-up compares the bias current in one ``nbias`` unit with a
        fixed current from a string of long nfets, and injects until the bias
-       reaches 0.6 to 0.8 of its final value, at DC as in a transient.
+       reaches 0.3 to 0.4 of its final value, at DC as in a transient.
      - project rows ``startup_slow_ramp`` and ``settle_slow_ramp`` (100 us
        ramp) and ``op_live`` (operating point without nodesets) at every
        corner

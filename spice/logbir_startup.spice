@@ -19,9 +19,12 @@ xlimit limit limit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 xsupply demand limit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * take the bias current away
-* One W2 L8 unit on nbias carries I_B, so the shortfall ends once I_B reaches I_FIX, a fixed
-* fraction of its final value (0.6 to 0.8) that holds at DC as well as in a transient.
-xsense demand nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Two W2 L8 units on nbias carry 2 I_B, so the shortfall ends once I_B reaches I_FIX/2, 0.3 to
+* 0.4 of its final value at the corners, at DC as well as in a transient. With one unit the
+* release sat near the final current at ff, 1.98 V and -20 C, and the start-up and the bias
+* relaxed against each other.
+xsense_1 demand nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_2 demand nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mirror the shortfall into kick
 * Gain 16 in two steps: the pair gate's 1 V swing needs several uA to slew within the ramp.
