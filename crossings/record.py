@@ -35,9 +35,8 @@ def simulate(names, cores):
         for line in process.stdout:
             print(line, end="", flush=True)
             lines.append(line.rstrip("\n"))
-    if process.returncode != 0:
-        raise SystemExit(f"error: signoff sim exited {process.returncode}")
-    return lines
+    print(f"crossings: signoff sim exited {process.returncode}", flush=True)
+    return lines, process.returncode
 
 
 def parse(lines, names):
@@ -62,7 +61,7 @@ def parse(lines, names):
     return runs, rows
 
 
-def write(corners, runs, rows, values):
+def write(corners, runs, rows, values, status):
     lines = [
         "# LOGBIR crossing record",
         "",
@@ -70,6 +69,7 @@ def write(corners, runs, rows, values):
         f"It ran `signoff sim {CONFIG} {' '.join(BENCHES)}` at every crossing below, on the netlists that",
         "signoff/logbir.toml names, with the core drawn and extracted where it has its layout key.",
         "Rows whose limits hold only at the typical corner are shown here for information.",
+        f"signoff sim exited {status}, which is not zero when a row misses or a run fails.",
         "",
         "## Crossings",
         "",
@@ -111,7 +111,7 @@ def main(arguments):
     cores = int(arguments[0]) if arguments else 4
     corners = crossing_corners()
     names = [corner["name"] for corner in corners]
-    lines = simulate(names, cores)
+    lines, status = simulate(names, cores)
     runs, rows = parse(lines, set(names))
     if not runs:
         raise SystemExit("error: signoff sim printed no bench line")
@@ -120,12 +120,11 @@ def main(arguments):
         raise SystemExit(f"error: {table} is missing")
     with open(table, newline="") as handle:
         values = list(csv.DictReader(handle))
-    write(corners, runs, rows, values)
+    write(corners, runs, rows, values, status)
     failed = [run for run in runs if not isinstance(run[3], dict)]
     if failed:
         print(f"crossings: {len(failed)} runs gave no figures", flush=True)
-        return 1
-    return 0
+    return 1 if failed or status != 0 else 0
 
 
 if __name__ == "__main__":
