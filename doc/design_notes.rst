@@ -177,9 +177,10 @@ Bent temperature law
   voltage bent with temperature, and the triode gate diode's overdrive
   exponent fell from 0.97 cold to 0.44 hot. With the core this gave an ambient
   curvature of about -9 uV/K2, a 10 mV box, and a zero-TC Vref below 1.10 V,
-  so the trim search ran to code 0 at every corner. Pair units of W10 L20
-  and a pfet_01v8_hvt gate diode of W5.5 L20 straighten the law to T^0.65 at
-  tt (0.66 cold, 0.59 hot), where the core's curvature nearly vanishes.
+  so the trim search ran to code 0 at every corner. Pair units of W/L 0.5
+  (then W10 L20, now W6 L12) and a pfet_01v8_hvt gate diode of W5.5 L20
+  straighten the law to T^0.65 at tt (0.66 cold, 0.59 hot), where the core's
+  curvature nearly vanishes.
 
 Cascode headroom at slow_cold
   The second bias's PMOS cascodes took their gate from a bias referred to
