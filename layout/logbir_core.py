@@ -22,12 +22,14 @@ M3 = Unit("nfet_01v8_lvt", 6.67, 16, 10, r"xm3[a-z]")
 M4 = Unit("nfet_01v8_lvt", 8.75, 16, 9, r"xm4[a-z]")
 TRIM = Unit("nfet_01v8_lvt", 2.37, 16, 31, r"xm4trim\d[a-z]?")
 TAIL_INPUT = Unit("nfet_01v8", 2, 8, 4, r"xtail34[a-z]")
-TAIL_OUTPUT = Unit("nfet_01v8", 2, 8, 15, r"xtail12[a-z]")
-TAIL_RANGE = Unit("nfet_01v8", 2, 8, 1, r"xtail12range")
+TAIL_OUTPUT = Unit("nfet_01v8", 2, 8, 12, r"xtail12[a-l]")
+TAIL_WIDE = Unit("nfet_01v8", 2.58, 8, 2, r"xtail12[mn]")
+TAIL_RANGE = Unit("nfet_01v8", 2.58, 8, 1, r"xtail12range")
 TAIL_SWITCH = Unit("nfet_01v8", 1, 0.5, 1, r"xtailswitch")
 MIRROR_DIODE = Unit("pfet_01v8_lvt", 1.5, 20, 4, r"xmirror[0-3]")
-MIRROR_OUTPUT = Unit("pfet_01v8_lvt", 1.5, 20, 15, r"xmirror(?:[4-9]|1[0-79])")
-MIRROR_RANGE = Unit("pfet_01v8_lvt", 1.5, 20, 1, r"xmirror18")
+MIRROR_OUTPUT = Unit("pfet_01v8_lvt", 1.5, 20, 12, r"xmirror(?:[4-9]|1[0-5])")
+MIRROR_WIDE = Unit("pfet_01v8_lvt", 2.04, 20, 2, r"xmirror1[67]")
+MIRROR_RANGE = Unit("pfet_01v8_lvt", 2.04, 20, 1, r"xmirror18")
 SWITCH_P = Unit("pfet_01v8_lvt", 1, 0.35, 1, r"xmirrorswitchp")
 SWITCH_N = Unit("nfet_01v8_lvt", 1, 0.15, 1, r"xmirrorswitchn")
 M1 = Unit("nfet_05v0_nvt", 2, 16, 2, r"xm1[a-z]")
@@ -35,8 +37,8 @@ M2 = Unit("nfet_05v0_nvt", 2, 16, 12, r"xm2[a-z]")
 DRIVER_P = Unit("pfet_01v8_lvt", 0.42, 0.35, 5, r"xtrimgatep\d")
 DRIVER_N = Unit("nfet_01v8", 0.42, 0.5, 5, r"xtrimgaten\d")
 DIODE = Unit("pnp_05v5_W3p40L3p40", 3.4, 3.4, 2, r"xd[12]")
-UNITS = [SOURCE, M3, M4, TRIM, TAIL_INPUT, TAIL_OUTPUT, TAIL_RANGE, TAIL_SWITCH,
-         MIRROR_DIODE, MIRROR_OUTPUT, MIRROR_RANGE, SWITCH_P, SWITCH_N, M1, M2,
+UNITS = [SOURCE, M3, M4, TRIM, TAIL_INPUT, TAIL_OUTPUT, TAIL_WIDE, TAIL_RANGE, TAIL_SWITCH,
+         MIRROR_DIODE, MIRROR_OUTPUT, MIRROR_WIDE, MIRROR_RANGE, SWITCH_P, SWITCH_N, M1, M2,
          DRIVER_P, DRIVER_N, DIODE]
 TRIM_BITS = 5
 
@@ -57,10 +59,12 @@ DIODE_ROWS = ["dABd"]
 SOURCE_ROWS = ["dsssssTsssssd", "dsssssTsssssd"]
 # Output pair: A M1, B M2
 OUTPUT_ROWS = ["dBBBABBBd", "dBBBABBBd"]
-# Tails: i input, o output, r output range unit
-TAIL_ROWS = ["dooiorooiood", "dooiooooiood"]
-# G mirror: a diode, o output, R range unit, S range switch
-MIRROR_ROWS = ["dooaood", "doaRood", "doooaod", "dooaoodS"]
+# Tails: i input, o output, w output wide unit, r output range unit
+# A dummy faces the range unit through the centre
+TAIL_ROWS = ["dooiowroiood", "dooiodwoiood"]
+# G mirror: a diode, o output, w output wide unit, R range unit, S range switch
+# A dummy faces the range unit through the centre
+MIRROR_ROWS = ["dooaood", "doaRwod", "dowdaod", "dooaoodS"]
 # Trim gate drivers and range switches: digits the trim bits, n mirror switch, t tail switch
 DRIVER_P_ROWS = ["01234"]
 DRIVER_N_ROWS = ["01234nt"]
@@ -501,11 +505,13 @@ def draw():
     array(TAIL_ROWS, {
         "i": mos(TAIL_INPUT, "nbias", "cs34", "vss"),
         "o": mos(TAIL_OUTPUT, "nbias", "cs12", "vss"),
+        "w": mos(TAIL_WIDE, "nbias", "cs12", "vss"),
         "r": mos(TAIL_RANGE, "nbias", "tail_range", "vss"),
         "d": dummy(TAIL_OUTPUT)}, "vss")
     array(MIRROR_ROWS, {
         "a": mos(MIRROR_DIODE, "d4", "d4", "vdd"),
         "o": mos(MIRROR_OUTPUT, "d4", "x", "vdd"),
+        "w": mos(MIRROR_WIDE, "d4", "x", "vdd"),
         "R": mos(MIRROR_RANGE, "d4", "mirror_range", "vdd"),
         "S": mos(SWITCH_P, "cool_buffered", "x", "mirror_range"),
         "d": dummy(MIRROR_OUTPUT, "vdd")}, "vdd", well=True)

@@ -122,7 +122,7 @@ xmirror1 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 
 xmirror2 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmirror3 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* G mirror output, 15 fixed units and 1 range unit: G = 4, or 3.75 when cool
+* G mirror output, 12 units and 2 wide units fixed, 1 wide unit on range: G = 4, or 3.67 when cool
 xmirror4 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmirror5 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmirror6 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -135,14 +135,17 @@ xmirror12 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 
 xmirror13 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmirror14 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmirror15 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror16 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror17 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmirror19 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* A wide unit carries 4/3 of a unit's current, so G stays 4 in the ambient range. W 2.04, not 2,
+* makes up the lower current per width of the wider unit, which a scratch run at tt, ss and ff
+* put within 1% of 4/3 at Vsg 0.8 V. Left at W 2 with the tail's at W 2.67, the ambient slope
+* rose by 25 uV/K at slow_cold, because the tail then outgrew the mirror.
+xmirror16 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.04 l=20 ad=0.59 as=0.59 pd=4.66 ps=4.66
+xmirror17 x d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.04 l=20 ad=0.59 as=0.59 pd=4.66 ps=4.66
 
 * G mirror range unit, off when cool
-* One unit of 16 (6.3% of G) takes about 60 uV/K of slope off the cooled range, which the
-* simulated curvature between the two centres calls for.
-xmirror18 mirror_range d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 4/3 unit of 16 (8.3% of G) takes about 80 uV/K of slope off the cooled range. One unit left the
+* cooled codes 2 to 6 codes below the ambient ones and code 1 at slow_cold.
+xmirror18 mirror_range d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.04 l=20 ad=0.59 as=0.59 pd=4.66 ps=4.66
 xmirrorswitchp x cool_buffered mirror_range vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmirrorswitchn x cool_inverted mirror_range vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -165,7 +168,7 @@ xm2j x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58
 xm2k x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2l x vd2 cs12 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output tail, 15 fixed units and 1 range unit: G I_T
+* output tail, 12 units and 2 wide units fixed, 1 wide unit on range: G I_T
 xtail12a cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail12b cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail12c cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -178,12 +181,13 @@ xtail12i cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4
 xtail12j cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail12k cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail12l cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail12m cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail12n cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail12o cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A wide unit carries 4/3 of a unit's current, like the mirror's. W 2.58, not 2.67, makes up the
+* higher current per width of the wider unit at nbias.
+xtail12m cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.58 l=8 ad=0.75 as=0.75 pd=5.74 ps=5.74
+xtail12n cs12 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.58 l=8 ad=0.75 as=0.75 pd=5.74 ps=5.74
 
 * output tail range unit, off when cool
-xtail12range tail_range nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail12range tail_range nbias vss vss sky130_fd_pr__nfet_01v8 w=2.58 l=8 ad=0.75 as=0.75 pd=5.74 ps=5.74
 xtailswitch cs12 cool_inverted tail_range vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends logbir_core
