@@ -1,6 +1,6 @@
 * LOGBIR error amplifier
 
-.subckt logbir_amp vdd vss vref x d4 pbias ready
+.subckt logbir_amp vdd vss vref x d4 pbias hold
 
 * error amplifier tail, 6 units of I_B
 * 3 uA gives the input pair enough gm to keep the Miller zero well above the unity-gain frequency.
@@ -70,12 +70,8 @@ xwake_diode awake awake vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 
 xclear asleep awake vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhold amp_stage asleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hold x high until the bias is ready
-* Lift x above d4 rather than pull amp_stage down, so that the amplifier itself keeps Vref low
-* and x never winds up below d4. As ready rises, the hold's current fades and stands in for
-* M2's surplus while Vref climbs, so the loop never slews. W1 L1 holds x against a bias that
-* overshoots 5 times at tt, where W1 L4 let go.
-xhold_x x ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* floor under x until the bias is ready
+xfloor vdd hold x x sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bound x below d4
 * When the tails wake with Vref still low, M2 pulls x far below d4, and the Miller capacitor carries

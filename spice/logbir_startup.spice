@@ -1,6 +1,6 @@
 * LOGBIR bias start-up
 
-.subckt logbir_startup vdd vss nbias kick ready
+.subckt logbir_startup vdd vss nbias kick hold
 
 * set the start-up current
 * A string of ten W0.5 L20 nfet_01v8 units with their gates on vdd sets I_FIX, 0.3 uA at slow_cold
@@ -34,21 +34,26 @@ xsource source source vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd
 xinject kick source vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * time the release
-* Hold ready low while the start-up injects and let it rise slowly after, because the bias current
-* overshoots 2.6 to 6.4 times and needs about 7 us to come back. A copy of the shortfall empties
-* the 0.72 pF timer, and a copy of I_FIX through W1 L32 refills it at 0.03 to 0.045 V/us.
-* The slow ramp is deliberate. It lets the hold on x fade over several us, while twice the
-* rate made the core loop slew and ring by 460 mV at tt.
-xempty ready demand vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefill_1 ready limit refill vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefill_2 refill limit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtimer ready vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* Charge hold to the supply while the start-up injects and let it fall slowly after, because the
+* bias current overshoots 2.6 to 6.4 times and needs about 7 us to come back. A copy of four
+* times the shortfall fills the 0.72 pF timer, and I_FIX/12 through W1 L48 empties it at 0.035
+* to 0.05 V/us. The sink copies I_FIX and not I_B, since the gate charge of a long sink on nbias
+* kicked the bias and Vref by 1.5 mV where hold reached ground.
+xfill hold source vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfixed_copy sink limit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink sink sink vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrain_1 hold sink drain_1 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrain_2 drain_1 sink drain_2 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrain_3 drain_2 sink vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtimer hold vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * estimated wire loads
 cwire_limit limit vss 2f
 cwire_demand demand vss 3f
 cwire_source source vss 2f
-cwire_refill refill vss 2f
-cwire_ready ready vss 10f
+cwire_drain_1 drain_1 vss 2f
+cwire_drain_2 drain_2 vss 2f
+cwire_sink sink vss 2f
+cwire_hold hold vss 10f
 
 .ends logbir_startup
