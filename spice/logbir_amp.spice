@@ -70,8 +70,15 @@ xwake_diode awake awake vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 
 xclear asleep awake vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhold amp_stage asleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* floor under x until the bias is ready
-xfloor vdd hold x x sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold x on a falling floor until the bias is ready
+* An nfet_01v8_lvt follower from hold keeps x no lower than one Vgs below hold, so x comes down onto
+* d4 at the timer's rate and the amplifier lifts Vref in step. A fading current source on x let
+* x fall freely to the clamp once M2's surplus outran it, and Vref slewed and peaked up to
+* 515 mV at ff and ss, cold. Put the follower in an isolated p-well with its body on x, so that
+* its threshold stays low enough for the floor to reach above d4 at 1.62 V. W10 L0.25 sources the
+* surplus of a bias that overshoots three times within 0.1 V of threshold. W2 L0.5 needed 0.58 V
+* at fs, 1.62 V and 85 C, where the floor then sat below d4 and Vref peaked 243 mV.
+xfloor vdd hold x x sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * bound x below d4
 * When the tails wake with Vref still low, M2 pulls x far below d4, and the Miller capacitor carries

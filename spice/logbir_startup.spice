@@ -36,8 +36,8 @@ xinject kick source vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8
 * time the release
 * Charge hold to the supply while the start-up injects and let it fall slowly after, because the
 * bias current overshoots 2.6 to 6.4 times and needs about 7 us to come back. A copy of four
-* times the shortfall fills the 0.72 pF timer, and I_FIX/12 through W1 L48 empties it at 0.035
-* to 0.05 V/us. The sink copies I_FIX and not I_B, since the gate charge of a long sink on nbias
+* times the shortfall fills the 0.72 pF timer, and I_FIX/12 through W1 L48 empties it at 0.033
+* to 0.047 V/us. The sink copies I_FIX and not I_B, since the gate charge of a long sink on nbias
 * kicked the bias and Vref by 1.5 mV where hold reached ground.
 xfill hold source vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfixed_copy sink limit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
