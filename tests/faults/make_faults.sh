@@ -43,6 +43,13 @@ write_patch swapped_diodes.patch \
     "The pair then sees the diode difference with the wrong sign, so Vref falls far below its window." \
     spice/logbir_core.spice layout/logbir_core.py
 
+edit spice/logbir_core.spice -e 's/^(xsource2 )vd1 /\1vd2 /'
+edit layout/logbir_core.py -e 's/^SOURCE_ROWS = \["dsssssTsssssd"/SOURCE_ROWS = ["dssssTTsssssd"/'
+write_patch moved_source.patch \
+    "Deliberate test bug: one of D1's twenty source units is wired to D2, in the schematic and the layout." \
+    "D1 and D2 then carry 19 and 3 units, so their current density ratio falls from 10 to about 6.3." \
+    spice/logbir_core.spice layout/logbir_core.py
+
 edit spice/logbir_pins.spice -e 's/^(xcoolinv[pn] cool_inverted) cool /\1 vss /'
 write_patch dead_range_pin.patch \
     "Deliberate test bug: the range buffer's input is tied to vss instead of the cool pin." \
