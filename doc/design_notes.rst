@@ -77,7 +77,27 @@ Range step
   The plan expected a range step of 11 to 17 mV from a diode curvature of
   about -1.2 uV/K2. The first cut simulated -2.6 to -2.8 uV/K2 and needed
   -41.5 mV at tt. Once the output tail stayed saturated, one unit of 16 in
-  both G ratios is enough.
+  both G ratios was enough, until the bias changes for power-up moved the
+  cooled codes (next two notes).
+
+Cooled codes at the end of the range
+  With one range unit of 16, the cooled range trimmed 2 to 6 codes below the
+  ambient one, and its slope at code 0 was -6.4 uV/K at slow_cold, so its
+  reserve was 6.36 uV/K against 20. The cooled trim spans about 220 uV/K and
+  the process spread takes 165 of it, which leaves at most about 27 uV/K at
+  each end. The range pin now switches 4/3 of a unit (8.3% of G) in both G
+  ratios, and the cooled codes centre like the ambient ones. A share of 1.5
+  units would leave fast_hot near 18 uV/K. Stacks of units gave 0.47 to 0.54
+  of a unit with bias and temperature, so they were not used.
+
+Wide units off their width ratio
+  Wide range units of exactly 4/3 width (pfet W 2, nfet W 2.67) raised the
+  ambient slope by about 24 uV/K at slow_cold and 18 uV/K at fast_hot at every
+  code, because the nfet carries about 4% more current per width at W 2.67
+  and the pfet 1 to 6% less at W 2, and the output pair's current ratio
+  follows the difference. Units of W 2.04 (mirror) and W 2.58 (tail) carry
+  4/3 of a unit's current, and the ambient reserves came back within
+  3.5 uV/K of their old figures (``signoff sim ... trim`` at the four corners).
 
 Trim reserve short of the process spread
   The first cut's search landed on codes 1 and 30 at slow_cold and fast_hot,
@@ -222,22 +242,21 @@ Vref at the supply during power-up
   now floors the G mirror diode current. ``pbias`` wakes before the tails,
   with ``amp_stage`` already high, so the amplifier holds ``amp_stage`` low
   until ``pbias`` runs and bounds ``x`` below ``d4``. Those two left 84 to
-  288 mV. The start-up now also holds a ``ready`` net low while it injects
-  and lets it rise over several microseconds, and ``ready`` lifts ``x``
-  above ``d4`` meanwhile, so the amplifier keeps Vref low until the bias
-  has come back. Capping the injection instead cut the overshoot but made
-  the peak worse (308 to 460 mV), because the large bias nodes then slewed
-  slowly and the amplifier wound up.
+  288 mV. A ``ready`` hold from the start-up then lifted ``x`` above ``d4``
+  until the bias had come back (next notes). Capping the injection instead
+  cut the overshoot but made the peak worse (308 to 460 mV), because the
+  large bias nodes then slewed slowly and the amplifier wound up.
 
 Release of the power-up hold
   A hold on ``amp_stage`` that ended with the injection, plus about 3 us,
   still let Vref peak 200 to 315 mV, because the bias current needs about
   7 us to come back from its overshoot. Holding ``amp_stage`` longer wound
-  the amplifier up, because M2 pulled ``x`` 0.6 V below ``d4``. The hold now
-  lifts ``x`` above ``d4`` through a W1 L1 pfet (W1 L4 let go at tt), timed
+  the amplifier up, because M2 pulled ``x`` 0.6 V below ``d4``. The hold then
+  lifted ``x`` above ``d4`` through a W1 L1 pfet (W1 L4 let go at tt), timed
   by a 0.72 pF capacitor that the start-up empties and a copy of I_FIX
-  refills at 0.03 to 0.045 V/us. A release 1.25 times faster made the core
-  loop slew and ring by 459 mV at tt, so keep the ramp this slow.
+  refilled at 0.03 to 0.045 V/us. A release 1.25 times faster made the core
+  loop slew and ring by 459 mV at tt. The floor under ``x`` below replaced
+  this hold.
 
 Start-up relaxing at ff and cold
   The first release point, I_B equal to I_FIX, sat at 0.6 to 0.8 of the final
@@ -246,8 +265,30 @@ Start-up relaxing at ff and cold
   relaxed against each other, Vref moved by 98 mV with a period of about
   6 us, and the trim bench's transient check at fast_hot failed in the CI
   run of 2026-12-24. Two sense units on ``nbias`` now release at I_FIX/2.
-  There Vref still peaks 404 to 514 mV at power-up, which is listed as
-  pending.
+
+Fading hold on ``x``
+  The ``ready`` hold was a current into ``x`` that faded with a slow timer,
+  so nothing regulated ``x`` while it faded. Cold and at a high overdrive
+  (ff at 1.62 V and ss at 1.98 V, both at -40 C, and ff at 1.98 V from -40
+  to -20 C), M2's surplus less the hold passed the amplifier's tail current,
+  ``x`` fell to the clamp 0.5 V below ``d4`` with ``amp_stage`` at ground,
+  and Vref slewed through the range where M1 is off and peaked 400 to
+  515 mV. An nfet_01v8_lvt follower from a falling timer ``hold`` now sets a
+  floor under ``x``, so ``x`` meets ``d4`` at the timer's rate and Vref
+  climbs in step. Those cases now peak under 1 mV.
+
+Timer sink on ``nbias``
+  Emptying the timer through a long nfet on ``nbias`` kicked the bias with
+  that nfet's gate charge when the timer reached ground. Vref dipped 1.5 mV
+  at 55 to 70 us and settling took up to 61.6 us. The sink now copies I_FIX
+  through its own diode, three W1 L16 units in series.
+
+Floor at fs
+  At fs and 1.62 V a W2 L0.5 follower needed 0.58 V of Vgs during the bias
+  overshoot, so the floor sat below ``d4`` and Vref peaked 243 mV. A W10
+  L0.25 follower works within 0.1 V of its threshold and holds ``x`` above
+  ``d4`` there. Its body sits on ``x``, which needs an isolated p-well once
+  the amplifier is drawn.
 
 Cascode on the gate-diode copy
   ``xgate_source_cascode`` had 66 mV across it at slow_cold, because
@@ -280,6 +321,47 @@ False operating points
   ngspice returned "Transient op" solutions at -40 C and in some mismatch
   samples. The scratch benches now fail on that note, and settling and
   mismatch figures come from transients.
+
+Model
+-----
+
+Block operating points
+  Each block sweep solved its first operating point from scratch after a
+  ``reset`` and fell back to gmin stepping, about 10 s a sweep. The model
+  bench settles the bias once at -40 C, seeds every block deck from it, and
+  changes codes and ranges with ``alter`` on the pin sources, which took the
+  input pair's seven codes from about 70 s to 20 s.
+
+Trim units off their width
+  The pair's current ratio missed the width ratio by up to 10% across the
+  codes, because the narrow trim units (W 2.37) carry only 0.74 to 0.77 of a
+  fixed unit's current per width, and M4 leaves weak inversion as units turn
+  off. The model takes the split from the EKV interpolation, with the slope
+  factor, the specific current and the trim units' strength fitted at each
+  temperature, which meets the block within 0.04%.
+
+Square law of the native pair
+  A plain square law for M1/M2 missed the output block by 2.5 to 4 mV, and
+  an EKV form with one slope factor by 2 to 3.5 mV. The difference Vov1 - Vov2
+  now carries an offset, a mobility term and a moderate-inversion term beside
+  the square-law term, fitted over every temperature and current ratio of
+  each range. It meets the block within about 30 uV.
+
+Diode current law
+  The diode law with a power-law current missed D2's voltage by 73 uV,
+  because the bias current is not a pure power of temperature. The diode
+  block now measures D2's own current, and the law takes it as a term.
+
+Range switches leaking
+  With ``cool`` high, the G mirror's ratio rises from 3.656 at -40 C to 3.763
+  at 85 C at fast_hot (``signoff sim signoff/logbir.toml model``, 2026-12-24),
+  because the range unit's off switches leak. The cooled range ends at 0 C,
+  where the rise is small, and the model takes G as a law of temperature.
+
+Model bench hang
+  The model bench waited two update steps of 20 us less than the power-up
+  time of 35 us, a negative delay that Icarus took as a very long wait. The
+  model now updates every 100 ns and draws its noise every 200 steps.
 
 Benches
 -------

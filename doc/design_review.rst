@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn. The reviewers worked
 concrete cases by hand with the kit's model numbers, and a second reading of
 the plan added two more cases. The first cut was then reviewed as built, from
 its netlists and the waveforms of its sign-off run, which gave rows 17 to 23.
-Rows 24 to 27 record where the design departs from the specification or the
-plan. Each finding below gives the failing case, its severity, the fix in the
+Rows 24 to 30 record where the design departs from the specification or the
+plan, or changes it. Each finding below gives the failing case, its severity, the fix in the
 design, and the bench or run that shows the fix. The figures quoted as fixes
 come from the runs named in the last column.
 
@@ -255,3 +255,34 @@ come from the runs named in the last column.
        drawn by ``layout/logbir_core.py``.
      - ``signoff/logbir_core.toml`` (DRC, LVS, ``core_function``), and every
        row of ``signoff/logbir.toml`` on the extracted core
+   * - 28
+     - change
+     - The plan switches one output unit of 16 in both G ratios with
+       ``cool``. After the bias changes for power-up, the cooled range
+       trimmed 2 to 6 codes below the ambient one and its reserve at
+       slow_cold was 6.36 uV/K.
+     - The range pin switches 4/3 of a unit (8.3% of G), built as wide units
+       sized for 4/3 of a unit's current (W 2.04 in the mirror, W 2.58 in the
+       tail). The ambient G is unchanged.
+     - project rows ``reserve_cooled`` and ``range_step_size`` at every
+       corner
+   * - 29
+     - change
+     - The start-up's ``ready`` hold faded a current into ``x``, and cold
+       cases at a high overdrive that no corner names peaked 400 to 515 mV.
+     - A follower from the start-up's timer ``hold`` sets a falling floor
+       under ``x``, and the timer empties through a copy of I_FIX.
+     - ``startup`` at the corners and the crossing corners
+       ``cross_ff_cold`` and ``cross_ss_cold_high_supply``, and at fast_hot
+       from -40 to -20 C
+   * - 30
+     - departure
+     - The plan's model is Vref = VD2 + Vov2 (sqrt(r) - 1) + S (vdd - 1.8),
+       with the square law. The square law misses the native output pair by
+       2.5 to 4 mV, and the trim units do not scale with width.
+     - The model keeps that equation's terms and adds an EKV interpolation
+       for the M3/M4 split with the trim units' own strength, and mobility
+       and moderate-inversion terms for M1/M2. Supply enters through the
+       bias current and D2's voltage. Every term is fitted to its own block
+       at the corner, none to the whole circuit's output.
+     - project row ``diode_ratio`` and locked row ``model_agreement``
