@@ -4,6 +4,7 @@ CONFIG ?= signoff/logbir.toml
 BENCH ?= op
 CORNER ?= tt
 CORES ?= 4
+RUN ?= build/signoff
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 PYTHON_EXE ?= python3
@@ -11,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 UNITS := build/layout/units
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test signoff sim gds layout-png crossings clean
+.PHONY: all test signoff sim gds layout-png crossings characteristics clean
 
 all: signoff
 
@@ -55,6 +56,10 @@ layout-png: doc/logbir_core_layout.png
 # Run the crossings outside CI and write their record
 crossings: $(VENV)/stamp
 	python3 crossings/record.py $(CORES)
+
+# Write the datasheet's characteristics table from a finished sign-off run
+characteristics:
+	python3 doc/characteristics.py $(RUN)
 
 clean:
 	rm -rf build spec/values.csv
