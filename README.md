@@ -81,6 +81,10 @@ The drawn core alone:
 
 ![Layout of logbir_core](doc/logbir_core_layout.png)
 
+## Documents
+
+The [datasheet](doc/datasheet.rst) is the user guide to LOGBIR, with its pins, electrical characteristics, trim procedure, application notes and model.
+
 ## Files
 
 | Path | Contents |
