@@ -27,8 +27,8 @@ M2's drain at the mirror's diode node and drives Vref onto M1's gate, so that
    V_\mathrm{ov2} = \sqrt{\frac{2 G I_T}{(1 + r)\,\beta_2}}
 
 VD2 falls with temperature. The bias current I_T comes from a self-biased,
-resistorless reference and grows close to mu Cox (kT/q)^2, so Vov2 grows in
-proportion to absolute temperature and cancels the fall of VD2. The trim code
+resistorless reference and grows roughly as mu Cox (kT/q)^2, so Vov2 grows
+about in proportion to absolute temperature and cancels the fall of VD2. The trim code
 sets W3/W4, and so r and the gain of the rising term. The range pin removes a
 unit from both G ratios together (G is 4 in the ambient range and 3.67 in the
 cooled range), which moves the zero-TC point down to the cooled range.
@@ -38,16 +38,15 @@ Block diagram
 
 ::
 
-    vdd ──┬───────────────────┬─────────────────────────────────────┐
-          │                   │                                     │
-     start-up ── kick ──► bias ── pbias, nbias ──────────────► core (drawn)
-          │                                      D1, D2 at 10:1 ──► M3 / M4, tail I_T
-          └── hold ──────────────┐               trim units on M4 ◄── trim4 to trim0
-                                 │               G mirror ──► M2 ; M1/M2, tail G I_T
-     cool, trim4 to trim0 ──► pin buffers ──► range units and trim gate drivers
-                                 │
-                                 └──► error amplifier ◄── x, d4
-                                      error amplifier ──► vref ──► M1 gate, load 1 to 5 pF
+    start-up ──── kick ────► bias ──── pbias, nbias ────► core (drawn)
+       │                                                  D1, D2 at 10:1 ──► M3/M4, tail I_T
+       │                                                  trim units on M4, G mirror ──► M2
+       │                                                  M1/M2, tail G I_T
+       │                                                     │ x, d4         ▲ M1 gate
+       │                                                     ▼               │
+       └──── hold ────────────────────────────────────► error amplifier ──► vref ──► load, 1 to 5 pF
+
+    cool, trim4 to trim0 ──► pin buffers ──► core (range units, trim gate drivers)
 
 The core holds the diodes and their current sources, both pairs, the trim
 units and their gate drivers, the G mirror and the tails, and is drawn and
@@ -155,7 +154,7 @@ the centre slope at a target, which differs between the ranges.
 
 The ambient target is not zero because the ambient window is asymmetric
 about 40 C and the curvature is negative. A centre slope of +18 uV/K centres
-the box between 0 and 85 C (design notes, section "Ambient box").
+the box between 0 and 85 C (Design notes, section "Ambient box").
 
 A set bit raises the centre slope, so a binary search from the MSB finds the
 code. For each range:
@@ -174,10 +173,11 @@ code. For each range:
 
 Each range thus takes six slope measurements, twelve readings of Vref, and a
 die takes 24. After every code change, wait at least 10 us before you
-measure, because Vref dips for a few microseconds after a code change (design
+measure, because Vref dips for a few microseconds after a code change (Design
 review, row 22).
 
-The trim bench of the sign-off runs this procedure at every corner, and the
+The trim bench of the sign-off picks its codes by this procedure at every
+corner, and the
 characteristics table gives the trimmed slopes and boxes it reached, the
 reserve of slope beyond the target at codes 0 and 31, and each bit's step.
 
@@ -196,7 +196,8 @@ Start-up
   low, so that Vref does not follow the bias current's overshoot, and then
   lets Vref rise onto its final value. The table gives the settling time
   after 10 us and 100 us supply ramps and the largest excursion of Vref above
-  its final value. Apply the codes before or with the supply. Take Vref as
+  its final value. Drive the pins from the same supply, so that the range
+  and the code are in place as it comes up, as in the benches. Take Vref as
   valid only after the power-up settling time.
 
 Range switching
@@ -207,8 +208,8 @@ Range switching
   the trim procedure gives.
 
 Code changes
-  One code changes the centre slope by about one LSB, the step of bit 0 in
-  the table. Because the trimmed term is proportional to absolute
+  One code changes the centre slope by about one LSB, the step of bit 0 at
+  the ambient centre in the table. Because the trimmed term is proportional to absolute
   temperature, a code step also moves Vref, by about the slope step times the
   absolute temperature. Clearing trim4 turns on 16 trim units and pulls
   charge from VD2, so Vref dips for a few microseconds after a code change.
