@@ -199,8 +199,9 @@ come from the runs named in the last column.
        Vref dips for a few microseconds after a code change.
      - None needed for static pins. An on-chip trim search must wait at least
        10 us after each code change.
-     - a code step in the model's start-up parameters (the model is not
-       built yet)
+     - the model holds ``valid`` low for the range-step settling time after
+       a code change; it does not model the dip itself, and no bench
+       measures it
    * - 23
      - minor
      - ``xgate_source_cascode`` had 66 mV across it at slow_cold.
