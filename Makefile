@@ -11,7 +11,7 @@ PDK_ROOT ?= /opt/pdk
 UNITS := build/layout/units
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test signoff sim gds layout-png crossings clean
+.PHONY: all test signoff sim gds layout-png crossings records plots clean
 
 all: signoff
 
@@ -55,6 +55,19 @@ layout-png: doc/logbir_core_layout.png
 # Run the crossings outside CI and write their record
 crossings: $(VENV)/stamp
 	python3 crossings/record.py $(CORES)
+
+# Add matplotlib for the records and the plots only, so that the tests run without it
+$(VENV)/plots.stamp: $(VENV)/stamp requirements-plots.txt
+	$(VENV)/bin/pip install -q -r requirements-plots.txt
+	touch $@
+
+# Run the long model records outside CI and write their record
+records: $(VENV)/plots.stamp build/gds/logbir_core.gds
+	python3 model/records.py
+
+# Write the datasheet plots
+plots: $(VENV)/plots.stamp build/gds/logbir_core.gds
+	python3 doc/plots.py
 
 clean:
 	rm -rf build spec/values.csv
