@@ -18,6 +18,7 @@ import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 
 CONFIG = "signoff/logbir.toml"
 CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot")
@@ -158,10 +159,14 @@ def noise():
         for cool in (0, 1):
             data = measure.read_table(run_folder("noise", corner, cool) / "noise_spectrum.txt",
                                       ["frequency", "onoise_spectrum"])
-            axis.loglog(data["frequency"], data["onoise_spectrum"] * 1e9, STYLES[cool], color=COLOURS[corner],
+            axis.loglog(data["frequency"], data["onoise_spectrum"] * 1e6, STYLES[cool], color=COLOURS[corner],
                         linewidth=1, label=f"{corner}, {RANGE_NAMES[cool]}")
     axis.legend(fontsize=6, ncol=2)
-    small_axes(axis, "Frequency (Hz)", "Output noise (nV/rtHz)")
+    axis.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axis.yaxis.set_minor_formatter(matplotlib.ticker.FuncFormatter(
+        lambda value, position: f"{value:g}" if f"{value:g}".strip("0.")[:1] in ("2", "5") else ""))
+    axis.tick_params(which="minor", labelsize=6)
+    small_axes(axis, "Frequency (Hz)", "Output noise (uV/rtHz)")
     axis.set_title("Output noise density at code 16, transistors (extracted core), noise bench", fontsize=8)
     figure.tight_layout()
     save(figure, "logbir_noise.png")
