@@ -1,8 +1,8 @@
 // LOGBIR records bench
 `timescale 1ns / 1ps
 
-// Runs the static model for model/records.py. With +records_mode=codes it writes Vref over each
-// range at every code. With +records_mode=dies it reads one die a line (pair_offset and
+// Runs the static model for model/records.py. With +records_mode=codes it writes the trimmed code
+// of the die without mismatch and Vref over each range at every code. With +records_mode=dies it reads one die a line (pair_offset and
 // output_offset in volts) from +records_dies=FILE and writes each die's untrimmed figures and,
 // for each range, the trimmed code, the largest centre slope and the box.
 module logbir_records_tb;
@@ -115,6 +115,7 @@ module logbir_records_tb;
             // Write every code of both ranges in 1 C steps
             $display("records bench: every code of both ranges at %.3f V", supply);
             for (int range_index = 0; range_index < 2; range_index++) begin
+                $fdisplay(output_file, "nominal %0d %0d", range_index, trim_procedure(supply, range_index[0]));
                 count = int'((high_of(range_index[0]) - low_of(range_index[0])) / BOX_STEP);
                 for (code = 0; code < 32; code++)
                     for (int step = 0; step <= count; step++) begin

@@ -210,8 +210,8 @@ def read_bench(path):
     lines = path.read_text().splitlines()
     if not lines or lines[-1] != "done":
         raise MeasureError(f"{path}: no closing 'done', so the records bench did not finish")
-    result = {"vref": [], "untrimmed": [], "trimmed": [], "dies": None, "corner_vdd": None}
-    shapes = {"vref": (int, int, float, float), "untrimmed": (int, float, float),
+    result = {"vref": [], "nominal": [], "untrimmed": [], "trimmed": [], "dies": None, "corner_vdd": None}
+    shapes = {"vref": (int, int, float, float), "nominal": (int, int), "untrimmed": (int, float, float),
               "trimmed": (int, int, int, float, float, float), "dies": (int,), "corner_vdd": (float,)}
     for number, line in enumerate(lines[:-1], start=1):
         words = line.split()
@@ -267,6 +267,14 @@ def code_table(bench):
             raise MeasureError(f"the {name} curve at code {key[1]} does not cover {low:g} to {high:g} C")
         table[key] = (points[:, 0], points[:, 1])
     return table
+
+
+def nominal_codes(bench):
+    # Return the trimmed code of the die without mismatch in each range
+    codes = dict(bench["nominal"])
+    if sorted(codes) != sorted(RANGES) or len(bench["nominal"]) != len(RANGES):
+        raise MeasureError(f"the codes run gives {len(bench['nominal'])} trimmed codes, expected one a range")
+    return codes
 
 
 def centre_figures(temperature, vref, range_index):
@@ -336,10 +344,18 @@ def write_record(context):
               "(`iverilog -g2012 model/logbir_model.sv model/logbir_records_tb.sv`) and ran it with `vvp` "
               "once for every code and once for the dies, at each corner that has a parameter file."]
 
-    lines += ["", "## Parameter files", "", "| Corner | Model bench | Model against transistors (mV) | Parameter file |", "|---|---|---|---|"]
+    lines += ["", "## Parameter files", "",
+              "The model bench printed its largest difference from the transistors and the codes that its own trim "
+              "procedure chose without mismatch. The records bench's codes come from the same parameter file, "
+              "and the two should agree.", "",
+              "| Corner | Model bench | Model against transistors (mV) | Codes, model bench (cooled, ambient) "
+              "| Codes, records bench (cooled, ambient) | Parameter file |", "|---|---|---|---|---|---|"]
     for corner in CORNERS:
         state = context["model"][corner]
-        lines.append(f"| {corner} | {state['verdict']} | {state.get('error_mv', '')} | {state['file']} |")
+        nominal = context["nominal"].get(corner)
+        ours = f"{nominal[1]}, {nominal[0]}" if nominal else "not run"
+        theirs = f"{state.get('code_cooled', '')}, {state.get('code_ambient', '')}"
+        lines.append(f"| {corner} | {state['verdict']} | {state.get('error_mv', '')} | {theirs} | {ours} | {state['file']} |")
 
     lines += ["", "## Mismatch", ""]
     if "calibration" in context:
@@ -376,7 +392,7 @@ def write_record(context):
             f"| sigma of output_offset | {c['output_sigma'] * 1e3:.4f} | mV |",
             f"| correlation of the two offsets | {c['offset_correlation']:+.3f} | |",
             "",
-            f"The dies are drawn with numpy's default generator from seed {SEED}, the same {DIES} dies at every corner.",
+            f"The dies are drawn with numpy's default generator from seed {SEED}, the same {DIES:,} dies at every corner.",
         ]
     else:
         lines.append(f"Not calibrated: {context['calibration_error']}")
@@ -501,9 +517,10 @@ def model_states(run):
         for line in run["lines"]:
             if line.startswith(f"model {corner}:") or line.startswith(f"model {corner} "):
                 state["verdict"] = "figures" if "error_mv=" in line.replace(" ", "") else "failed"
-                match = re.search(r"error_mv\s*=\s*([-\d.eE+]+)", line)
-                if match:
-                    state["error_mv"] = match.group(1)
+                for name in ("error_mv", "code_ambient", "code_cooled"):
+                    match = re.search(name + r"\s*=\s*([-\d.eE+]+)", line)
+                    if match:
+                        state[name] = match.group(1)
         states[corner] = state
     return states
 
@@ -602,7 +619,9 @@ def analyse(context):
         try:
             if name in failed:
                 raise MeasureError(failed[name])
-            table = code_table(read_bench(folder / f"codes_{corner}.txt"))
+            bench = read_bench(folder / f"codes_{corner}.txt")
+            table = code_table(bench)
+            context["nominal"][corner] = nominal_codes(bench)
         except MeasureError as error:
             failures.append(f"{corner} codes: {error}")
             continue
@@ -664,7 +683,7 @@ def main(arguments):
         print("usage: records.py [--reuse]", file=sys.stderr)
         return 2
     context = {"date": date.today().isoformat(), "commit": commit(), "runs": [], "model": {}, "dies": {},
-               "die_errors": {}, "codes": {}, "misses": [], "failures": [], "reused": bool(arguments)}
+               "die_errors": {}, "codes": {}, "nominal": {}, "misses": [], "failures": [], "reused": bool(arguments)}
 
     # Simulate the parameter files and the transistors' mismatch, or take an earlier run's
     if arguments:
@@ -692,6 +711,14 @@ def main(arguments):
     except MeasureError as error:
         context["failures"].append(f"analysis stopped: {error}")
         print(f"error: records: {error}", file=sys.stderr)
+
+    # Hold the records bench's trim procedure to the model bench's
+    for corner, codes in context["nominal"].items():
+        state = context["model"][corner]
+        theirs = (state.get("code_ambient"), state.get("code_cooled"))
+        if theirs != (str(codes[0]), str(codes[1])):
+            context["failures"].append(f"{corner}: the records bench trims the die without mismatch to {codes[1]} cooled "
+                                       f"and {codes[0]} ambient, the model bench to {theirs[1]} and {theirs[0]}")
     write_record(context)
     print(f"records: {len(context['failures'])} failures", flush=True)
     return 1 if context["failures"] else 0

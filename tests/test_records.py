@@ -167,6 +167,7 @@ def test_missing_bench_output_fails(tmp_path):
 def codes_file(path, drop=None):
     lines = ["corner_vdd 1.8000"]
     for range_index, (name, centre, low, high) in records.RANGES.items():
+        lines.append(f"nominal {range_index} 16")
         for code in range(records.CODES):
             if (range_index, code) == drop:
                 continue
@@ -216,3 +217,13 @@ def test_limit_itself_is_met():
 def test_summary_without_dies_fails():
     with pytest.raises(MeasureError, match="no dies"):
         records.summary([], [], [])
+
+
+def test_nominal_codes_read():
+    bench = {"nominal": [(0, 17), (1, 16)]}
+    assert records.nominal_codes(bench) == {0: 17, 1: 16}
+
+
+def test_missing_nominal_code_fails():
+    with pytest.raises(MeasureError, match="1 trimmed codes, expected one a range"):
+        records.nominal_codes({"nominal": [(0, 17)]})
