@@ -475,7 +475,8 @@ def plot_codes(codes, curves):
         raise MeasureError("matplotlib is not installed here; make records installs requirements-plots.txt") from None
 
     corners = [corner for corner in CORNERS if any((corner, index) in curves for index in RANGES)]
-    figure, axes = plt.subplots(2, len(corners), figsize=(2.2 * len(corners), 4.4), squeeze=False, sharey="row")
+    figure, axes = plt.subplots(2, len(corners), figsize=(2.2 * len(corners), 4.6), squeeze=False, sharey="row",
+                               layout="constrained")
     colours = plt.get_cmap("viridis")
     for column, corner in enumerate(corners):
         for row, range_index in enumerate((1, 0)):
@@ -494,12 +495,17 @@ def plot_codes(codes, curves):
             if column == 0:
                 axis.set_ylabel("Vref (V)", fontsize=7)
     mappable = plt.cm.ScalarMappable(cmap=colours, norm=matplotlib.colors.Normalize(0, CODES - 1))
-    bar = figure.colorbar(mappable, ax=axes, shrink=0.8)
+    bar = figure.colorbar(mappable, ax=axes, shrink=0.8, pad=0.01)
     bar.set_label("Trim code", fontsize=7)
     bar.ax.tick_params(labelsize=7)
     figure.suptitle("Vref at codes 0 to 31, model (records bench, parameters from the model bench)", fontsize=9)
     figure.savefig(PLOT, dpi=72)
     plt.close(figure)
+
+    # Store the plot with a palette, since 32 shaded curves make a full-colour PNG too large
+    from PIL import Image
+    with Image.open(PLOT) as image:
+        image.convert("RGB").quantize(colors=128).save(PLOT, optimize=True)
     size = PLOT.stat().st_size
     print(f"records: wrote {PLOT.relative_to(ROOT)} ({size / 1024:.0f} kB)", flush=True)
     if size > 100 * 1024:
