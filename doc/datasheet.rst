@@ -226,39 +226,41 @@ Supply and noise
 Plots
 -----
 
-The plots are made by ``make plots`` from a sign-off run, which each caption
-names.
+``make plots`` draws these plots. The transistor plots come from the ``make
+plots`` run of 2026-12-24, which ran ``signoff sim signoff/logbir.toml trim
+psrr noise startup`` at the four corners on the circuit of commit dee359a,
+with the core drawn and extracted. The plot of Vref against code comes from
+the model, in the ``make records`` run of 2026-12-24 that ``model/record.md``
+records.
 
-.. Placeholder: plot 1, trimmed Vref against temperature
-.. figure:: PLACEHOLDER_vref_temperature.png
+.. figure:: logbir_trimmed_vref.png
    :width: 100%
 
    Trimmed Vref against temperature in the cooled and the ambient range, at
-   every corner. Run: PLACEHOLDER.
+   every corner, from the ``trim`` bench's trimmed sweeps, each at the code
+   that the trim procedure picked there.
 
-.. Placeholder: plot 2, Vref against code
-.. figure:: PLACEHOLDER_vref_code.png
+.. figure:: logbir_vref_code.png
    :width: 100%
 
-   Vref against trim code. Run: PLACEHOLDER.
+   Vref at each range's centre against the trim code, from the model at each
+   corner.
 
-.. Placeholder: plot 3, supply rejection against frequency
-.. figure:: PLACEHOLDER_psrr.png
+.. figure:: logbir_psrr.png
    :width: 100%
 
-   Supply rejection against frequency. Run: PLACEHOLDER.
+   Supply rejection against frequency at code 16, from the ``psrr`` bench.
 
-.. Placeholder: plot 4, output noise density
-.. figure:: PLACEHOLDER_noise.png
+.. figure:: logbir_noise.png
    :width: 100%
 
-   Output noise density of Vref. Run: PLACEHOLDER.
+   Output noise density of Vref at code 16, from the ``noise`` bench.
 
-.. Placeholder: plot 5, power-up waveform
-.. figure:: PLACEHOLDER_powerup.png
+.. figure:: logbir_startup.png
    :width: 100%
 
-   Vref during power-up on a 10 us supply ramp. Run: PLACEHOLDER.
+   Vref during power-up on a 10 us supply ramp at code 16, from the
+   ``startup`` bench.
 
 .. figure:: logbir_core_layout.png
    :width: 100%
@@ -379,6 +381,22 @@ difference is the model row of the characteristics table.
 To derive the parameters at one corner while you work, run
 ``make sim BENCH=model CORNER=tt``, which writes them under
 ``build/signoff/logbir.sim.model/spec/model/tt/``.
+
+Long records
+~~~~~~~~~~~~
+
+``make records`` uses the model for what is too long for the transistors,
+and ``model/record.md`` holds its run of 2026-12-24 with its commands,
+figures and misses. It takes each corner's parameters from the model bench,
+draws 1,000 dies whose two offsets carry the slope and Vref mismatch that the
+transistor mismatch runs measured at tt, trims each die in each range by the
+procedure above, and sweeps Vref at every code of both ranges. In that run
+every die meets the specification's 60 uV/K and 4 mV at every corner in both
+ranges. The project's 3.5 mV design box is missed in the ambient range by 1
+die at tt and 36 at fast_hot. In the cooled range 15 dies at slow_cold and 16
+at fast_hot trim to code 0 or 31, so their reserve is used up. The mismatch
+there is two offsets and leaves the curvature alone, so read the box shares
+as optimistic.
 
 Running the model
 ~~~~~~~~~~~~~~~~~

@@ -358,6 +358,21 @@ Range switches leaking
   because the range unit's off switches leak. The cooled range ends at 0 C,
   where the rise is small, and the model takes G as a law of temperature.
 
+Correlated die offsets
+  The long records draw each die as two offsets, one at the input pair and
+  one at Vref. An input-pair offset large enough for the measured slope sigma
+  moved Vref by 8.94 mV rms against 3.51 mV measured at tt. The 40 mismatch
+  samples of the slope and Vref benches share their seeds, so the records
+  take the two offsets' covariance from the samples' own covariance (the
+  offsets correlate at -0.93, ``model/record.md``).
+
+Trimmed codes one apart
+  Without mismatch the model's trim procedure picks cooled 5 and ambient 6 at
+  slow_cold and ambient 9 at slow_hot, where the ``trim`` bench on the
+  transistors picks 4, 7 and 10 (``make records`` and ``make plots`` runs of
+  2026-12-24). The model agrees within 0.27 mV there, but those centre slopes
+  lie near the middle between two codes, where a few uV/K of slope decide.
+
 Model bench hang
   The model bench waited two update steps of 20 us less than the power-up
   time of 35 us, a negative delay that Icarus took as a very long wait. The
