@@ -370,8 +370,9 @@ Trimmed codes one apart
   Without mismatch the model's trim procedure picks cooled 5 and ambient 6 at
   slow_cold and ambient 9 at slow_hot, where the ``trim`` bench on the
   transistors picks 4, 7 and 10 (``make records`` and ``make plots`` runs of
-  2026-12-24). The model agrees within 0.27 mV there, but those centre slopes
-  lie near the middle between two codes, where a few uV/K of slope decide.
+  2026-12-24). The model agrees within 0.27 mV there, which over a 4 K
+  window can move the centre slope by a few uV/K, and a code is 6 to 10 uV/K,
+  so a slope near the middle between two codes can go either way.
 
 Model bench hang
   The model bench waited two update steps of 20 us less than the power-up
