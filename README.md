@@ -31,53 +31,54 @@ where r = I3/I4 is set by the diode voltage difference and by W3/W4. The trim co
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone on 2026-12-24 (signoff 1.6c). The tables are copied row for row from that run's `build/signoff/logbir/spec/table.md` and `build/signoff/logbir_core/spec/table.md`. In every row the core is drawn and extracted (capacitance only). The bias, start-up, amplifier and pin buffers stay schematic, which is why the status reads "on the schematic". The main configuration ended SIGNOFF OPEN, because the model is not built yet and the cooled trim reserve misses at slow_cold. Both stand in `signoff/pending`. The drawn core's configuration ended SIGNOFF PASS, with DRC clean in both of the kit's decks and LVS matching. The core is 254.2 um by 235.65 um (59,843 um2).
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 5bf66dc on 2026-12-24 (signoff 1.6c). The tables are copied row for row from that run's `build/signoff/logbir/spec/table.md` and `build/signoff/logbir_core/spec/table.md`. In every row the core is drawn and extracted (capacitance only). The bias, start-up, amplifier and pin buffers stay schematic, which is why the status reads "on the schematic". Both configurations ended SIGNOFF PASS, and the pending list is empty. The stretch row for supply rejection (50 dB) is missed at 45.04 dB and gates nothing. The drawn core's DRC is clean in both of the kit's decks and its LVS matches. The core is 254.2 um by 237.89 um (60,412 um2). The model row compares the real-number model with the same transistors. The datasheet's characteristics table is generated from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vref untrimmed (mid code), settled after power-up, both ranges | at least 1.1, at most 1.3 | 1.1283 | V | tt cool=1 | 1.1283 | 1.146 | met on the schematic |
-| Vref untrimmed (mid code), settled after power-up, both ranges | at least 1.05, at most 1.35 | 1.0774 | V | fast_hot cool=1 | 1.0774 | 1.1701 | met on the schematic |
-| supply current taken from a settled transient | at most 40 | 33.788 | uA | tt cool=0 | 33.291 | 33.788 | met on the schematic |
+| Vref untrimmed (mid code), settled after power-up, both ranges | at least 1.1, at most 1.3 | 1.1225 | V | tt cool=1 | 1.1225 | 1.1463 | met on the schematic |
+| Vref untrimmed (mid code), settled after power-up, both ranges | at least 1.05, at most 1.35 | 1.069 | V | fast_hot cool=1 | 1.069 | 1.1715 | met on the schematic |
+| supply current taken from a settled transient | at most 40 | 34.079 | uA | tt cool=0 | 33.416 | 34.079 | met on the schematic |
 | 1 when bias and Vref are established after a 10 us supply ramp | at least 1 | 1 |  | tt cool=0 | 1 | 1 | met on the schematic |
-| from the start of the 10 us supply ramp to within 0.1% of the final Vref | at most 50 | 44.58 | us | slow_hot cool=1 | 31.92 | 44.58 | met on the schematic |
-| after a range change in either direction, to within 0.1% of the new Vref | at most 50 | 3.21 | us | fast_hot | 1.72 | 3.21 | met on the schematic |
-| phase margin of the core feedback loop | at least 45 | 52.38 | deg | slow_cold cload=5p cool=0 | 52.38 | 65.14 | met on the schematic |
-| largest \|dVref/dT\| within -22 to -18 C after trim | at most 60 | 3.32 | uV/K | tt | 0.36 | 3.32 | met on the schematic |
-| largest \|dVref/dT\| within 38 to 42 C after trim | at most 60 | 26.1 | uV/K | slow_hot | 20.34 | 26.1 | met on the schematic |
-| Vref max minus min over -40 to 0 C after trim | at most 4 | 0.206 | mV | fast_hot | 0.043 | 0.206 | met on the schematic |
-| Vref max minus min over 0 to 85 C after trim | at most 4 | 3.339 | mV | fast_hot | 2.772 | 3.339 | met on the schematic |
-| slope_cooled_stretch | at most 30 | 3.32 | uV/K | tt | 0.36 | 3.32 | met on the schematic (stretch) |
-| slope_ambient_stretch | at most 30 | 26.1 | uV/K | slow_hot | 20.34 | 26.1 | met on the schematic (stretch) |
-| untrimmed Vref at 1.62 V and -40 C, cooled range; 3 sigma within 2% of nominal | at most 0.00666 | 0.0030499 |  | tt temp=-40 vdd=1.62, sigma/mean of 40 samples | 0.0030499 | 0.0030499 | met on the schematic |
+| from the start of the 10 us supply ramp to within 0.1% of the final Vref | at most 50 | 38.31 | us | slow_hot cool=1 | 25.43 | 38.31 | met on the schematic |
+| after a range change in either direction, to within 0.1% of the new Vref | at most 50 | 2.79 | us | fast_hot | 1.74 | 2.79 | met on the schematic |
+| phase margin of the core feedback loop | at least 45 | 52.24 | deg | slow_cold cload=5p cool=0 | 52.24 | 65.38 | met on the schematic |
+| largest \|dVref/dT\| within -22 to -18 C after trim | at most 60 | 3.02 | uV/K | slow_cold | 0.88 | 3.02 | met on the schematic |
+| largest \|dVref/dT\| within 38 to 42 C after trim | at most 60 | 26.64 | uV/K | slow_cold | 20.38 | 26.64 | met on the schematic |
+| Vref max minus min over -40 to 0 C after trim | at most 4 | 0.265 | mV | slow_cold | 0.1 | 0.265 | met on the schematic |
+| Vref max minus min over 0 to 85 C after trim | at most 4 | 3.334 | mV | fast_hot | 2.693 | 3.334 | met on the schematic |
+| slope_cooled_stretch | at most 30 | 3.02 | uV/K | slow_cold | 0.88 | 3.02 | met on the schematic (stretch) |
+| slope_ambient_stretch | at most 30 | 26.64 | uV/K | slow_cold | 20.38 | 26.64 | met on the schematic (stretch) |
+| untrimmed Vref at 1.62 V and -40 C, cooled range; 3 sigma within 2% of nominal | at most 0.00666 | 0.0031238 |  | tt temp=-40 vdd=1.62, sigma/mean of 40 samples | 0.0031238 | 0.0031238 | met on the schematic |
 | every mismatch sample starts up | at least 1 | 1 |  | tt temp=-40 vdd=1.62 sample 1 | 1 | 1 | met on the schematic |
-| psrr | at least 40 | 45.08 | dB | tt cool=1 | 45.08 | 46.19 | met on the schematic |
-| psrr_stretch | at least 50 | 45.08 | dB | tt cool=1 | 45.08 | 46.19 | missed on the schematic (stretch) |
-| output noise integrated from 10 Hz to 10 kHz by .noise | at most 150 | 102.75 | uV rms | slow_hot cool=0 | 72.82 | 102.75 | met on the schematic |
-| largest \|Vref model - Vref transistors\| over each range's temperatures | at most 0.5 |  | mV |  |  |  | not measured |
-| largest excursion of Vref above its final value during the 10 us power-up | at most 100 | 0.2 | mV | fast_hot cool=0 | 0.02 | 0.2 | met on the schematic |
+| psrr | at least 40 | 45.04 | dB | tt cool=1 | 45.04 | 46.14 | met on the schematic |
+| psrr_stretch | at least 50 | 45.04 | dB | tt cool=1 | 45.04 | 46.14 | missed on the schematic (stretch) |
+| output noise integrated from 10 Hz to 10 kHz by .noise | at most 150 | 102.51 | uV rms | slow_hot cool=0 | 72.11 | 102.51 | met on the schematic |
+| largest \|Vref model - Vref transistors\| over each range's temperatures | at most 0.5 | 0.2652 | mV | slow_cold | 0.0778 | 0.2652 | met on the schematic |
+| largest excursion of Vref above its final value during the 10 us power-up | at most 100 | 2.97 | mV | fast_hot cool=0 | 0.07 | 2.97 | met on the schematic |
 | 1 when bias and Vref are established after a 100 us supply ramp | at least 1 | 1 |  | tt cool=0 | 1 | 1 | met on the schematic |
-| from the start of the 100 us supply ramp to within 0.1% of the final Vref, so at most 50 us after the ramp ends | at most 150 | 119.27 | us | slow_cold cool=1 | 103.23 | 119.27 | met on the schematic |
+| from the start of the 100 us supply ramp to within 0.1% of the final Vref, so at most 50 us after the ramp ends | at most 150 | 107.09 | us | slow_cold cool=1 | 102.68 | 107.09 | met on the schematic |
 | 1 when the operating point without nodesets matches a settled power-up (1 mV on Vref, 1% on the bias) | at least 1 | 1 |  | tt cool=0 | 1 | 1 | met on the schematic |
-| signed Vref step, cooled minus ambient, at code 16 | at least -35, at most -9 | -13.598 | mV | slow_cold | -25.575 | -13.598 | met on the schematic |
-| slope change from code 0 to 31 as a share of the PTAT slope at code 16, ambient centre | at least 6, at most 14 | 13.81 | % | fast_hot | 13.11 | 13.81 | met on the schematic |
-| slope step of code 1 against code 0 at the ambient centre | at least 2.6, at most 7.8 | 7.18 | uV/K | slow_hot | 6.95 | 7.18 | met on the schematic |
-| slope step of code 2 against code 0 at the ambient centre | at least 5.2, at most 15.6 | 14.41 | uV/K | slow_hot | 13.97 | 14.41 | met on the schematic |
-| slope step of code 4 against code 0 at the ambient centre | at least 10.4, at most 31.2 | 29.07 | uV/K | slow_hot | 28.18 | 29.07 | met on the schematic |
-| slope step of code 8 against code 0 at the ambient centre | at least 20.8, at most 62.4 | 59.13 | uV/K | slow_hot | 57.4 | 59.13 | met on the schematic |
-| slope step of code 16 against code 0 at the ambient centre | at least 41.6, at most 124.8 | 122.62 | uV/K | slow_hot | 119.31 | 122.62 | met on the schematic |
-| output tail Vds minus vdsat, mid code | at least 0.05 | 0.1169 | V | slow_hot cool=0 | 0.1169 | 0.3193 | met on the schematic |
+| signed Vref step, cooled minus ambient, at code 16 | at least -35, at most -9 | -33.381 | mV | fast_hot | -33.381 | -18.509 | met on the schematic |
+| slope change from code 0 to 31 as a share of the PTAT slope at code 16, ambient centre | at least 6, at most 14 | 13.85 | % | fast_hot | 13.15 | 13.85 | met on the schematic |
+| slope step of code 1 against code 0 at the ambient centre | at least 2.6, at most 7.8 | 7.21 | uV/K | slow_hot | 6.97 | 7.21 | met on the schematic |
+| slope step of code 2 against code 0 at the ambient centre | at least 5.2, at most 15.6 | 14.49 | uV/K | slow_hot | 14.01 | 14.49 | met on the schematic |
+| slope step of code 4 against code 0 at the ambient centre | at least 10.4, at most 31.2 | 29.22 | uV/K | slow_hot | 28.27 | 29.22 | met on the schematic |
+| slope step of code 8 against code 0 at the ambient centre | at least 20.8, at most 62.4 | 59.45 | uV/K | slow_hot | 57.57 | 59.45 | met on the schematic |
+| slope step of code 16 against code 0 at the ambient centre | at least 41.6, at most 124.8 | 123.25 | uV/K | slow_hot | 119.64 | 123.25 | met on the schematic |
+| logarithm of D1's current density over D2's at 27 C, from the model's diode block | at least 2.2, at most 2.45 | 2.3502 |  | slow_cold | 2.3445 | 2.3502 | met on the schematic |
+| output tail Vds minus vdsat, mid code | at least 0.05 | 0.1169 | V | slow_hot cool=0 | 0.1169 | 0.3202 | met on the schematic |
 | input tail Vds minus vdsat, mid code | at least 0.05 | 0.055 | V | slow_hot cool=0 | 0.055 | 0.2623 | met on the schematic |
-| Vref max minus min over -40 to 0 C after trim, with 0.5 mV of margin | at most 3.5 | 0.206 | mV | fast_hot | 0.043 | 0.206 | met on the schematic |
-| Vref max minus min over 0 to 85 C after trim, with 0.5 mV of margin | at most 3.5 | 3.339 | mV | fast_hot | 2.772 | 3.339 | met on the schematic |
-| smaller distance beyond the target of the slopes at codes 0 and 31, cooled centre | at least 20 | 6.36 | uV/K | slow_cold | 6.36 | 80.26 | missed on the schematic |
-| smaller distance beyond the target of the slopes at codes 0 and 31, ambient centre | at least 20 | 34.47 | uV/K | fast_hot | 34.47 | 123.02 | met on the schematic |
-| untrimmed slope at code 16 within 38 to 42 C, ambient range; a third of the trim reserve | at most 6.67 | 6.602 | uV/K | tt, sigma of 40 samples | 6.602 | 6.602 | met on the schematic |
+| Vref max minus min over -40 to 0 C after trim, with 0.5 mV of margin | at most 3.5 | 0.265 | mV | slow_cold | 0.1 | 0.265 | met on the schematic |
+| Vref max minus min over 0 to 85 C after trim, with 0.5 mV of margin | at most 3.5 | 3.334 | mV | fast_hot | 2.693 | 3.334 | met on the schematic |
+| smaller distance beyond the target of the slopes at codes 0 and 31, cooled centre | at least 20 | 23.06 | uV/K | fast_hot | 23.06 | 102.21 | met on the schematic |
+| smaller distance beyond the target of the slopes at codes 0 and 31, ambient centre | at least 20 | 34.61 | uV/K | fast_hot | 34.61 | 125.31 | met on the schematic |
+| untrimmed slope at code 16 within 38 to 42 C, ambient range; a third of the trim reserve | at most 6.67 | 6.5181 | uV/K | tt, sigma of 40 samples | 6.5181 | 6.5181 | met on the schematic |
 
 The drawn core alone:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vref untrimmed (mid code), settled after power-up, both ranges, with the core extracted | at least 1.05, at most 1.35 | 1.0774 | V | fast_hot cool=1 | 1.0774 | 1.1701 | met |
+| Vref untrimmed (mid code), settled after power-up, both ranges, with the core extracted | at least 1.05, at most 1.35 | 1.069 | V | fast_hot cool=1 | 1.069 | 1.1715 | met |
 
 ![Layout of logbir_core](doc/logbir_core_layout.png)
 
@@ -96,15 +97,16 @@ The [datasheet](doc/datasheet.rst) is the user guide to LOGBIR, with its pins, e
 | spice/logbir_bias.spice | self-biased current reference |
 | spice/logbir_startup.spice | start-up |
 | layout/ | the core's layout script and its view script |
-| bench/ | ngspice benches, the trim search and the measurement code |
+| bench/ | ngspice benches, the trim search, the model bench with its block decks, and the measurement code |
+| model/ | the real-number model of Vref, its self-checking bench, the long records' script and bench, and their record |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | the crossing configuration, its generator and its record |
 | tests/ | tests of the measurement code, and the planted faults |
-| doc/ | design review, design notes and the layout view |
+| doc/ | datasheet, its characteristics table and plots with their generators, design review, design notes and the layout view |
 
 ## Tools
 
-You need ngspice 45, Python 3 with numpy and pytest, GNU make, the SKY130 kit (sky130A) under `PDK_ROOT`, Magic, netgen and KLayout, a Python with the klayout module in `PYTHON_EXE`, and `signoff`, the project's sign-off tool. `signoff` judges every row of the specification over corners and mismatch and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which CI prints.
+You need ngspice 45, Python 3 with numpy and pytest, Icarus Verilog (`iverilog` and `vvp`, SystemVerilog 2012), GNU make, the SKY130 kit (sky130A) under `PDK_ROOT`, Magic, netgen and KLayout, a Python with the klayout module in `PYTHON_EXE`, and `signoff`, the project's sign-off tool. `signoff` judges every row of the specification over corners and mismatch and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which CI prints.
 
 On a fresh machine, draw the core and run the sign-off with
 
@@ -116,4 +118,4 @@ and the tests with
 
     make test
 
-`make sim BENCH=op CORNER=tt` runs one bench at one corner while you design. `make crossings` runs `op`, `startup` and `range_step` at the crossings of the specification's ranges outside CI and rewrites `crossings/record.md`. `make layout-png` redraws the layout view.
+`make sim BENCH=op CORNER=tt` runs one bench at one corner while you design. `make crossings` runs `op`, `startup` and `range_step` at the crossings of the specification's ranges outside CI and rewrites `crossings/record.md`. `make layout-png` redraws the layout view. Outside CI, `make records` runs the model's long records and rewrites `model/record.md`, `make plots` redraws the datasheet's plots (both install matplotlib from `requirements-plots.txt`), and `make characteristics RUN=build/signoff` writes the datasheet's table from a finished sign-off run.
