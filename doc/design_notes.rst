@@ -99,6 +99,17 @@ Wide units off their width ratio
   4/3 of a unit's current, and the ambient reserves came back within
   3.5 uV/K of their old figures (``signoff sim ... trim`` at the four corners).
 
+Range step at the fs crossing
+  With the 4/3 share the range step at code 16 reads -33.381 mV at fast_hot
+  and -37.617 mV at the fs crossing at 1.62 V and 85 C (``make crossings``,
+  2026-12-24), outside the project window of -35 to -9 mV that was set
+  around the first design. Between the two built shares, one unit and 4/3,
+  the cooled reserve at slow_cold and the step at the fs crossing move
+  roughly in proportion. By that interpolation a share of about 1.23 units
+  keeps the reserve at 20 uV/K and one of about 1.24 keeps the step inside
+  the window, which leaves no margin for either, so the miss is listed as
+  pending.
+
 Trim reserve short of the process spread
   The first cut's search landed on codes 1 and 30 at slow_cold and fast_hot,
   one code from the ends, because the PTAT gain rested on the weak-inversion

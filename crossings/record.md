@@ -23,124 +23,124 @@ signoff sim exited 1, which is not zero when a row misses or a run fails.
 
 | Crossing | Parameters | vref | idd_ua | cs12 | cs34 | x | d4 | vd1 | vd2 | vds2_margin | tail12_margin | tail34_margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cross_ss_hot_res_low | cool=0 | 1.1701 | 39.638 | 0.2775 | 0.2155 | 0.8687 | 0.8699 | 0.6392 | 0.5664 | 0.3906 | 0.1169 | 0.055 |
-| cross_ss_hot_res_low | cool=1 | 1.1472 | 39.062 | 0.2815 | 0.2155 | 0.8692 | 0.8699 | 0.6392 | 0.5664 | 0.3924 | 0.121 | 0.055 |
-| cross_ff_hot | cool=0 | 1.114 | 34.493 | 0.324 | 0.2638 | 1.0355 | 1.0411 | 0.6431 | 0.5705 | 0.5236 | 0.1745 | 0.1143 |
-| cross_ff_hot | cool=1 | 1.0884 | 33.975 | 0.3265 | 0.2638 | 1.0362 | 1.0411 | 0.6431 | 0.5705 | 0.5249 | 0.177 | 0.1143 |
-| cross_ff_cold | cool=0 | 1.1191 | 25.81 | 0.4509 | 0.3982 | 0.8966 | 0.8967 | 0.8479 | 0.8009 | 0.3194 | 0.3619 | 0.3092 |
-| cross_ff_cold | cool=1 | 1.107 | 25.427 | 0.4535 | 0.3982 | 0.8969 | 0.8967 | 0.8479 | 0.8009 | 0.3204 | 0.3645 | 0.3092 |
-| cross_sf_cold | cool=0 | 1.1332 | 27.112 | 0.4639 | 0.3994 | 0.6926 | 0.6877 | 0.8442 | 0.7973 | 0.0991 | 0.3719 | 0.3075 |
-| cross_sf_cold | cool=1 | 1.1205 | 26.707 | 0.4665 | 0.3994 | 0.6929 | 0.6877 | 0.8442 | 0.7973 | 0.1002 | 0.3746 | 0.3075 |
-| cross_sf_hot | cool=0 | 1.1298 | 35.496 | 0.3358 | 0.2643 | 0.8373 | 0.8381 | 0.6382 | 0.5657 | 0.3102 | 0.1828 | 0.1113 |
-| cross_sf_hot | cool=1 | 1.1084 | 34.962 | 0.3398 | 0.2643 | 0.8378 | 0.8381 | 0.6382 | 0.5657 | 0.3118 | 0.1867 | 0.1113 |
-| cross_fs_cold | cool=0 | 1.1314 | 27.765 | 0.3965 | 0.352 | 0.9408 | 0.941 | 0.8483 | 0.8013 | 0.4144 | 0.305 | 0.2606 |
-| cross_fs_cold | cool=1 | 1.1187 | 27.369 | 0.3991 | 0.352 | 0.9411 | 0.941 | 0.8483 | 0.8013 | 0.4155 | 0.3077 | 0.2606 |
-| cross_fs_hot | cool=0 | 1.1341 | 36.636 | 0.2677 | 0.2156 | 1.0763 | 1.0824 | 0.6422 | 0.5695 | 0.6159 | 0.1142 | 0.0622 |
-| cross_fs_hot | cool=1 | 1.1059 | 36.105 | 0.2697 | 0.2156 | 1.0771 | 1.0825 | 0.6422 | 0.5695 | 0.6173 | 0.1163 | 0.0622 |
-| cross_ss_cold_high_supply | cool=0 | 1.1595 | 31.458 | 0.4077 | 0.3549 | 1.086 | 1.082 | 0.8467 | 0.7996 | 0.5406 | 0.3105 | 0.2577 |
-| cross_ss_cold_high_supply | cool=1 | 1.1459 | 31.01 | 0.4105 | 0.3549 | 1.0863 | 1.082 | 0.8467 | 0.7996 | 0.5418 | 0.3134 | 0.2577 |
+| cross_ss_hot_res_low | cool=0 | 1.1715 | 39.827 | 0.2774 | 0.2155 | 0.8686 | 0.8699 | 0.6392 | 0.5664 | 0.3906 | 0.1169 | 0.055 |
+| cross_ss_hot_res_low | cool=1 | 1.1404 | 39.05 | 0.2829 | 0.2155 | 0.8693 | 0.8699 | 0.6392 | 0.5664 | 0.3929 | 0.1224 | 0.055 |
+| cross_ff_hot | cool=0 | 1.1134 | 34.677 | 0.3242 | 0.2638 | 1.0356 | 1.0411 | 0.6431 | 0.5705 | 0.5236 | 0.1747 | 0.1143 |
+| cross_ff_hot | cool=1 | 1.08 | 33.995 | 0.3277 | 0.2638 | 1.0364 | 1.0411 | 0.6431 | 0.5705 | 0.5254 | 0.1782 | 0.1143 |
+| cross_ff_cold | cool=0 | 1.1185 | 26.064 | 0.4511 | 0.3982 | 0.8966 | 0.8967 | 0.8479 | 0.8009 | 0.3195 | 0.3621 | 0.3092 |
+| cross_ff_cold | cool=1 | 1.1025 | 25.56 | 0.4545 | 0.3982 | 0.897 | 0.8967 | 0.8479 | 0.8009 | 0.3208 | 0.3655 | 0.3092 |
+| cross_sf_cold | cool=0 | 1.132 | 27.328 | 0.4638 | 0.3994 | 0.6926 | 0.6877 | 0.8442 | 0.7973 | 0.0991 | 0.3719 | 0.3075 |
+| cross_sf_cold | cool=1 | 1.1154 | 26.795 | 0.4674 | 0.3994 | 0.693 | 0.6877 | 0.8442 | 0.7973 | 0.1006 | 0.3755 | 0.3075 |
+| cross_sf_hot | cool=0 | 1.1287 | 35.664 | 0.3359 | 0.2643 | 0.8373 | 0.8381 | 0.6382 | 0.5657 | 0.3102 | 0.1828 | 0.1113 |
+| cross_sf_hot | cool=1 | 1.1004 | 34.957 | 0.3412 | 0.2643 | 0.8379 | 0.8381 | 0.6382 | 0.5657 | 0.3123 | 0.1881 | 0.1113 |
+| cross_fs_cold | cool=0 | 1.1329 | 28.028 | 0.3966 | 0.352 | 0.9407 | 0.941 | 0.8483 | 0.8013 | 0.4144 | 0.3052 | 0.2606 |
+| cross_fs_cold | cool=1 | 1.1155 | 27.493 | 0.4001 | 0.352 | 0.9411 | 0.941 | 0.8483 | 0.8013 | 0.4159 | 0.3087 | 0.2606 |
+| cross_fs_hot | cool=0 | 1.136 | 36.837 | 0.2678 | 0.2156 | 1.0762 | 1.0824 | 0.6422 | 0.5695 | 0.6159 | 0.1144 | 0.0622 |
+| cross_fs_hot | cool=1 | 1.0984 | 36.121 | 0.2707 | 0.2156 | 1.0773 | 1.0825 | 0.6422 | 0.5695 | 0.6178 | 0.1173 | 0.0622 |
+| cross_ss_cold_high_supply | cool=0 | 1.1604 | 31.913 | 0.4076 | 0.3549 | 1.086 | 1.082 | 0.8467 | 0.7996 | 0.5406 | 0.3105 | 0.2577 |
+| cross_ss_cold_high_supply | cool=1 | 1.142 | 31.31 | 0.4114 | 0.3549 | 1.0864 | 1.082 | 0.8467 | 0.7996 | 0.5422 | 0.3143 | 0.2577 |
 
 ## startup
 
 | Crossing | Parameters | started | settle_us | peak_mv | residual_pct |
 |---|---|---|---|---|---|
-| cross_ss_hot_res_low | cool=0 | 1 | 44.48 | 0.06 | 0.001069 |
-| cross_ss_hot_res_low | cool=1 | 1 | 44.58 | 0.06 | 0.001069 |
-| cross_ff_hot | cool=0 | 1 | 46.12 | 0.06 | 0.002148 |
-| cross_ff_hot | cool=1 | 1 | 46.24 | 0.06 | 0.002148 |
-| cross_ff_cold | cool=0 | 1 | 35.18 | 489.61 | 0.000283 |
-| cross_ff_cold | cool=1 | 1 | 34.81 | 399.55 | 0.000283 |
-| cross_sf_cold | cool=0 | 1 | 33.67 | 5.74 | 0.000279 |
-| cross_sf_cold | cool=1 | 1 | 33.75 | 0.06 | 0.000279 |
-| cross_sf_hot | cool=0 | 1 | 42.81 | 0.08 | 0.002727 |
-| cross_sf_hot | cool=1 | 1 | 42.92 | 0.08 | 0.002727 |
-| cross_fs_cold | cool=0 | 1 | 36.14 | 0.03 | 0.000236 |
-| cross_fs_cold | cool=1 | 1 | 36.21 | 0.03 | 0.000236 |
-| cross_fs_hot | cool=0 | 1 | 48.52 | 0.05 | 0.000974 |
-| cross_fs_hot | cool=1 | 1 | 48.63 | 0.04 | 0.000974 |
-| cross_ss_cold_high_supply | cool=0 | 1 | 26.4 | 514.53 | 0.0003 |
-| cross_ss_cold_high_supply | cool=1 | 1 | 26.5 | 486.94 | 0.0003 |
+| cross_ss_hot_res_low | cool=0 | 1 | 38.2 | 0.11 | 0.001071 |
+| cross_ss_hot_res_low | cool=1 | 1 | 38.31 | 0.1 | 0.001071 |
+| cross_ff_hot | cool=0 | 1 | 32.32 | 0.24 | 0.002148 |
+| cross_ff_hot | cool=1 | 1 | 32.49 | 0.22 | 0.002148 |
+| cross_ff_cold | cool=0 | 1 | 24.86 | 0.71 | 0.000295 |
+| cross_ff_cold | cool=1 | 1 | 25.1 | 0.65 | 0.000295 |
+| cross_sf_cold | cool=0 | 1 | 34 | 0.12 | 0.000292 |
+| cross_sf_cold | cool=1 | 1 | 34.06 | 0.12 | 0.000292 |
+| cross_sf_hot | cool=0 | 1 | 42.88 | 0.11 | 0.002727 |
+| cross_sf_hot | cool=1 | 1 | 43 | 0.11 | 0.002727 |
+| cross_fs_cold | cool=0 | 1 | 22.74 | 0.18 | 0.000244 |
+| cross_fs_cold | cool=1 | 1 | 22.81 | 0.17 | 0.000244 |
+| cross_fs_hot | cool=0 | 1 | 27.57 | 0.31 | 0.000978 |
+| cross_fs_hot | cool=1 | 1 | 27.76 | 0.27 | 0.000978 |
+| cross_ss_cold_high_supply | cool=0 | 1 | 20.75 | 0.16 | 0.000309 |
+| cross_ss_cold_high_supply | cool=1 | 1 | 20.77 | 0.16 | 0.000309 |
 
 ## range_step
 
 | Crossing | Parameters | settle_us | step_mv | settle_cooled_us | settle_ambient_us |
 |---|---|---|---|---|---|
-| cross_ss_hot_res_low |  | 2.08 | -22.897 | 2.08 | 1.84 |
-| cross_ff_hot |  | 2.09 | -25.607 | 2.09 | 1.97 |
-| cross_ff_cold |  | 2.76 | -12.117 | 1.71 | 2.76 |
-| cross_sf_cold |  | 2.74 | -12.708 | 1.68 | 2.74 |
-| cross_sf_hot |  | 2.19 | -21.439 | 2.19 | 1.94 |
-| cross_fs_cold |  | 1.69 | -12.736 | 1.69 | 1.55 |
-| cross_fs_hot |  | 1.99 | -28.177 | 1.99 | 1.9 |
-| cross_ss_cold_high_supply |  | 2.82 | -13.556 | 1.53 | 2.82 |
+| cross_ss_hot_res_low |  | 2.18 | -31.041 | 2.18 | 1.89 |
+| cross_ff_hot |  | 2.17 | -33.427 | 2.17 | 2.01 |
+| cross_ff_cold |  | 1.74 | -16.05 | 1.74 | 1.56 |
+| cross_sf_cold |  | 2.51 | -16.66 | 1.7 | 2.51 |
+| cross_sf_hot |  | 2.28 | -28.366 | 2.28 | 2 |
+| cross_fs_cold |  | 1.73 | -17.453 | 1.73 | 1.57 |
+| cross_fs_hot |  | 2.05 | -37.617 | 2.05 | 1.91 |
+| cross_ss_cold_high_supply |  | 2.69 | -18.45 | 1.54 | 2.69 |
 
 ## Rows
 
 Each row's verdict over all the crossings, as signoff printed it.
 
-- function_typical, missed on the schematic: 1.088405 V (at least 1.1, at most 1.3) at cross_ff_hot cool=1; 16 values from 1.0884 to 1.1701, 1 outside
-- function, met on the schematic: 1.088405 V (at least 1.05, at most 1.35) at cross_ff_hot cool=1; 16 values from 1.0884 to 1.1701
-- supply_current, met on the schematic: 39.638 uA (at most 40) at cross_ss_hot_res_low cool=0; 16 values from 25.427 to 39.638
+- function_typical, missed on the schematic: 1.079998 V (at least 1.1, at most 1.3) at cross_ff_hot cool=1; 16 values from 1.08 to 1.1715, 2 outside
+- function, met on the schematic: 1.079998 V (at least 1.05, at most 1.35) at cross_ff_hot cool=1; 16 values from 1.08 to 1.1715
+- supply_current, met on the schematic: 39.827 uA (at most 40) at cross_ss_hot_res_low cool=0; 16 values from 25.56 to 39.827
 - startup, met on the schematic: 1 (at least 1) at cross_ss_hot_res_low cool=0; 16 values from 1 to 1
-- settle_powerup, met on the schematic: 48.63 us (at most 50) at cross_fs_hot cool=1; 16 values from 26.4 to 48.63
-- settle_range, met on the schematic: 2.82 us (at most 50) at cross_ss_cold_high_supply; 8 values from 1.69 to 2.82
-- startup_peak, missed on the schematic: 514.53 mV (at most 100) at cross_ss_cold_high_supply cool=0; 16 values from 0.03 to 514.53, 4 outside
-- range_step_size, met on the schematic: -12.117 mV (at least -35, at most -9) at cross_ff_cold; 8 values from -28.177 to -12.117
-- tail12_margin, met on the schematic: 0.1142 V (at least 0.05) at cross_fs_hot cool=0; 16 values from 0.1142 to 0.3746
+- settle_powerup, met on the schematic: 43 us (at most 50) at cross_sf_hot cool=1; 16 values from 20.75 to 43
+- settle_range, met on the schematic: 2.69 us (at most 50) at cross_ss_cold_high_supply; 8 values from 1.73 to 2.69
+- startup_peak, met on the schematic: 0.71 mV (at most 100) at cross_ff_cold cool=0; 16 values from 0.1 to 0.71
+- range_step_size, missed on the schematic: -37.617 mV (at least -35, at most -9) at cross_fs_hot; 8 values from -37.617 to -16.05, 1 outside
+- tail12_margin, met on the schematic: 0.1144 V (at least 0.05) at cross_fs_hot cool=0; 16 values from 0.1144 to 0.3755
 - tail34_margin, met on the schematic: 0.055 V (at least 0.05) at cross_ss_hot_res_low cool=0; 16 values from 0.055 to 0.3092
 
 ## Values
 
 | Row | Where | Value | Unit |
 |---|---|---|---|
-| function_typical | cross_ss_hot_res_low cool=0 | 1.170054 | V |
-| function_typical | cross_ss_hot_res_low cool=1 | 1.147157 | V |
-| function_typical | cross_ff_hot cool=0 | 1.114012 | V |
-| function_typical | cross_ff_hot cool=1 | 1.088405 | V |
-| function_typical | cross_ff_cold cool=0 | 1.11908 | V |
-| function_typical | cross_ff_cold cool=1 | 1.106964 | V |
-| function_typical | cross_sf_cold cool=0 | 1.133239 | V |
-| function_typical | cross_sf_cold cool=1 | 1.120531 | V |
-| function_typical | cross_sf_hot cool=0 | 1.129798 | V |
-| function_typical | cross_sf_hot cool=1 | 1.10836 | V |
-| function_typical | cross_fs_cold cool=0 | 1.131446 | V |
-| function_typical | cross_fs_cold cool=1 | 1.118711 | V |
-| function_typical | cross_fs_hot cool=0 | 1.134127 | V |
-| function_typical | cross_fs_hot cool=1 | 1.10595 | V |
-| function_typical | cross_ss_cold_high_supply cool=0 | 1.159477 | V |
-| function_typical | cross_ss_cold_high_supply cool=1 | 1.145921 | V |
-| function | cross_ss_hot_res_low cool=0 | 1.170054 | V |
-| function | cross_ss_hot_res_low cool=1 | 1.147157 | V |
-| function | cross_ff_hot cool=0 | 1.114012 | V |
-| function | cross_ff_hot cool=1 | 1.088405 | V |
-| function | cross_ff_cold cool=0 | 1.11908 | V |
-| function | cross_ff_cold cool=1 | 1.106964 | V |
-| function | cross_sf_cold cool=0 | 1.133239 | V |
-| function | cross_sf_cold cool=1 | 1.120531 | V |
-| function | cross_sf_hot cool=0 | 1.129798 | V |
-| function | cross_sf_hot cool=1 | 1.10836 | V |
-| function | cross_fs_cold cool=0 | 1.131446 | V |
-| function | cross_fs_cold cool=1 | 1.118711 | V |
-| function | cross_fs_hot cool=0 | 1.134127 | V |
-| function | cross_fs_hot cool=1 | 1.10595 | V |
-| function | cross_ss_cold_high_supply cool=0 | 1.159477 | V |
-| function | cross_ss_cold_high_supply cool=1 | 1.145921 | V |
-| supply_current | cross_ss_hot_res_low cool=0 | 39.638 | uA |
-| supply_current | cross_ss_hot_res_low cool=1 | 39.062 | uA |
-| supply_current | cross_ff_hot cool=0 | 34.493 | uA |
-| supply_current | cross_ff_hot cool=1 | 33.975 | uA |
-| supply_current | cross_ff_cold cool=0 | 25.81 | uA |
-| supply_current | cross_ff_cold cool=1 | 25.427 | uA |
-| supply_current | cross_sf_cold cool=0 | 27.112 | uA |
-| supply_current | cross_sf_cold cool=1 | 26.707 | uA |
-| supply_current | cross_sf_hot cool=0 | 35.496 | uA |
-| supply_current | cross_sf_hot cool=1 | 34.962 | uA |
-| supply_current | cross_fs_cold cool=0 | 27.765 | uA |
-| supply_current | cross_fs_cold cool=1 | 27.369 | uA |
-| supply_current | cross_fs_hot cool=0 | 36.636 | uA |
-| supply_current | cross_fs_hot cool=1 | 36.105 | uA |
-| supply_current | cross_ss_cold_high_supply cool=0 | 31.458 | uA |
-| supply_current | cross_ss_cold_high_supply cool=1 | 31.01 | uA |
+| function_typical | cross_ss_hot_res_low cool=0 | 1.171486 | V |
+| function_typical | cross_ss_hot_res_low cool=1 | 1.140446 | V |
+| function_typical | cross_ff_hot cool=0 | 1.113425 | V |
+| function_typical | cross_ff_hot cool=1 | 1.079998 | V |
+| function_typical | cross_ff_cold cool=0 | 1.118526 | V |
+| function_typical | cross_ff_cold cool=1 | 1.102476 | V |
+| function_typical | cross_sf_cold cool=0 | 1.132042 | V |
+| function_typical | cross_sf_cold cool=1 | 1.115382 | V |
+| function_typical | cross_sf_hot cool=0 | 1.128719 | V |
+| function_typical | cross_sf_hot cool=1 | 1.100354 | V |
+| function_typical | cross_fs_cold cool=0 | 1.132944 | V |
+| function_typical | cross_fs_cold cool=1 | 1.115492 | V |
+| function_typical | cross_fs_hot cool=0 | 1.136017 | V |
+| function_typical | cross_fs_hot cool=1 | 1.098399 | V |
+| function_typical | cross_ss_cold_high_supply cool=0 | 1.16041 | V |
+| function_typical | cross_ss_cold_high_supply cool=1 | 1.141959 | V |
+| function | cross_ss_hot_res_low cool=0 | 1.171486 | V |
+| function | cross_ss_hot_res_low cool=1 | 1.140446 | V |
+| function | cross_ff_hot cool=0 | 1.113425 | V |
+| function | cross_ff_hot cool=1 | 1.079998 | V |
+| function | cross_ff_cold cool=0 | 1.118526 | V |
+| function | cross_ff_cold cool=1 | 1.102476 | V |
+| function | cross_sf_cold cool=0 | 1.132042 | V |
+| function | cross_sf_cold cool=1 | 1.115382 | V |
+| function | cross_sf_hot cool=0 | 1.128719 | V |
+| function | cross_sf_hot cool=1 | 1.100354 | V |
+| function | cross_fs_cold cool=0 | 1.132944 | V |
+| function | cross_fs_cold cool=1 | 1.115492 | V |
+| function | cross_fs_hot cool=0 | 1.136017 | V |
+| function | cross_fs_hot cool=1 | 1.098399 | V |
+| function | cross_ss_cold_high_supply cool=0 | 1.16041 | V |
+| function | cross_ss_cold_high_supply cool=1 | 1.141959 | V |
+| supply_current | cross_ss_hot_res_low cool=0 | 39.827 | uA |
+| supply_current | cross_ss_hot_res_low cool=1 | 39.05 | uA |
+| supply_current | cross_ff_hot cool=0 | 34.677 | uA |
+| supply_current | cross_ff_hot cool=1 | 33.995 | uA |
+| supply_current | cross_ff_cold cool=0 | 26.064 | uA |
+| supply_current | cross_ff_cold cool=1 | 25.56 | uA |
+| supply_current | cross_sf_cold cool=0 | 27.328 | uA |
+| supply_current | cross_sf_cold cool=1 | 26.795 | uA |
+| supply_current | cross_sf_hot cool=0 | 35.664 | uA |
+| supply_current | cross_sf_hot cool=1 | 34.957 | uA |
+| supply_current | cross_fs_cold cool=0 | 28.028 | uA |
+| supply_current | cross_fs_cold cool=1 | 27.493 | uA |
+| supply_current | cross_fs_hot cool=0 | 36.837 | uA |
+| supply_current | cross_fs_hot cool=1 | 36.121 | uA |
+| supply_current | cross_ss_cold_high_supply cool=0 | 31.913 | uA |
+| supply_current | cross_ss_cold_high_supply cool=1 | 31.31 | uA |
 | startup | cross_ss_hot_res_low cool=0 | 1.0 |  |
 | startup | cross_ss_hot_res_low cool=1 | 1.0 |  |
 | startup | cross_ff_hot cool=0 | 1.0 |  |
@@ -157,70 +157,70 @@ Each row's verdict over all the crossings, as signoff printed it.
 | startup | cross_fs_hot cool=1 | 1.0 |  |
 | startup | cross_ss_cold_high_supply cool=0 | 1.0 |  |
 | startup | cross_ss_cold_high_supply cool=1 | 1.0 |  |
-| settle_powerup | cross_ss_hot_res_low cool=0 | 44.48 | us |
-| settle_powerup | cross_ss_hot_res_low cool=1 | 44.58 | us |
-| settle_powerup | cross_ff_hot cool=0 | 46.12 | us |
-| settle_powerup | cross_ff_hot cool=1 | 46.24 | us |
-| settle_powerup | cross_ff_cold cool=0 | 35.18 | us |
-| settle_powerup | cross_ff_cold cool=1 | 34.81 | us |
-| settle_powerup | cross_sf_cold cool=0 | 33.67 | us |
-| settle_powerup | cross_sf_cold cool=1 | 33.75 | us |
-| settle_powerup | cross_sf_hot cool=0 | 42.81 | us |
-| settle_powerup | cross_sf_hot cool=1 | 42.92 | us |
-| settle_powerup | cross_fs_cold cool=0 | 36.14 | us |
-| settle_powerup | cross_fs_cold cool=1 | 36.21 | us |
-| settle_powerup | cross_fs_hot cool=0 | 48.52 | us |
-| settle_powerup | cross_fs_hot cool=1 | 48.63 | us |
-| settle_powerup | cross_ss_cold_high_supply cool=0 | 26.4 | us |
-| settle_powerup | cross_ss_cold_high_supply cool=1 | 26.5 | us |
-| settle_range | cross_ss_hot_res_low | 2.08 | us |
-| settle_range | cross_ff_hot | 2.09 | us |
-| settle_range | cross_ff_cold | 2.76 | us |
-| settle_range | cross_sf_cold | 2.74 | us |
-| settle_range | cross_sf_hot | 2.19 | us |
-| settle_range | cross_fs_cold | 1.69 | us |
-| settle_range | cross_fs_hot | 1.99 | us |
-| settle_range | cross_ss_cold_high_supply | 2.82 | us |
-| startup_peak | cross_ss_hot_res_low cool=0 | 0.06 | mV |
-| startup_peak | cross_ss_hot_res_low cool=1 | 0.06 | mV |
-| startup_peak | cross_ff_hot cool=0 | 0.06 | mV |
-| startup_peak | cross_ff_hot cool=1 | 0.06 | mV |
-| startup_peak | cross_ff_cold cool=0 | 489.61 | mV |
-| startup_peak | cross_ff_cold cool=1 | 399.55 | mV |
-| startup_peak | cross_sf_cold cool=0 | 5.74 | mV |
-| startup_peak | cross_sf_cold cool=1 | 0.06 | mV |
-| startup_peak | cross_sf_hot cool=0 | 0.08 | mV |
-| startup_peak | cross_sf_hot cool=1 | 0.08 | mV |
-| startup_peak | cross_fs_cold cool=0 | 0.03 | mV |
-| startup_peak | cross_fs_cold cool=1 | 0.03 | mV |
-| startup_peak | cross_fs_hot cool=0 | 0.05 | mV |
-| startup_peak | cross_fs_hot cool=1 | 0.04 | mV |
-| startup_peak | cross_ss_cold_high_supply cool=0 | 514.53 | mV |
-| startup_peak | cross_ss_cold_high_supply cool=1 | 486.94 | mV |
-| range_step_size | cross_ss_hot_res_low | -22.897 | mV |
-| range_step_size | cross_ff_hot | -25.607 | mV |
-| range_step_size | cross_ff_cold | -12.117 | mV |
-| range_step_size | cross_sf_cold | -12.708 | mV |
-| range_step_size | cross_sf_hot | -21.439 | mV |
-| range_step_size | cross_fs_cold | -12.736 | mV |
-| range_step_size | cross_fs_hot | -28.177 | mV |
-| range_step_size | cross_ss_cold_high_supply | -13.556 | mV |
+| settle_powerup | cross_ss_hot_res_low cool=0 | 38.2 | us |
+| settle_powerup | cross_ss_hot_res_low cool=1 | 38.31 | us |
+| settle_powerup | cross_ff_hot cool=0 | 32.32 | us |
+| settle_powerup | cross_ff_hot cool=1 | 32.49 | us |
+| settle_powerup | cross_ff_cold cool=0 | 24.86 | us |
+| settle_powerup | cross_ff_cold cool=1 | 25.1 | us |
+| settle_powerup | cross_sf_cold cool=0 | 34.0 | us |
+| settle_powerup | cross_sf_cold cool=1 | 34.06 | us |
+| settle_powerup | cross_sf_hot cool=0 | 42.88 | us |
+| settle_powerup | cross_sf_hot cool=1 | 43.0 | us |
+| settle_powerup | cross_fs_cold cool=0 | 22.74 | us |
+| settle_powerup | cross_fs_cold cool=1 | 22.81 | us |
+| settle_powerup | cross_fs_hot cool=0 | 27.57 | us |
+| settle_powerup | cross_fs_hot cool=1 | 27.76 | us |
+| settle_powerup | cross_ss_cold_high_supply cool=0 | 20.75 | us |
+| settle_powerup | cross_ss_cold_high_supply cool=1 | 20.77 | us |
+| settle_range | cross_ss_hot_res_low | 2.18 | us |
+| settle_range | cross_ff_hot | 2.17 | us |
+| settle_range | cross_ff_cold | 1.74 | us |
+| settle_range | cross_sf_cold | 2.51 | us |
+| settle_range | cross_sf_hot | 2.28 | us |
+| settle_range | cross_fs_cold | 1.73 | us |
+| settle_range | cross_fs_hot | 2.05 | us |
+| settle_range | cross_ss_cold_high_supply | 2.69 | us |
+| startup_peak | cross_ss_hot_res_low cool=0 | 0.11 | mV |
+| startup_peak | cross_ss_hot_res_low cool=1 | 0.1 | mV |
+| startup_peak | cross_ff_hot cool=0 | 0.24 | mV |
+| startup_peak | cross_ff_hot cool=1 | 0.22 | mV |
+| startup_peak | cross_ff_cold cool=0 | 0.71 | mV |
+| startup_peak | cross_ff_cold cool=1 | 0.65 | mV |
+| startup_peak | cross_sf_cold cool=0 | 0.12 | mV |
+| startup_peak | cross_sf_cold cool=1 | 0.12 | mV |
+| startup_peak | cross_sf_hot cool=0 | 0.11 | mV |
+| startup_peak | cross_sf_hot cool=1 | 0.11 | mV |
+| startup_peak | cross_fs_cold cool=0 | 0.18 | mV |
+| startup_peak | cross_fs_cold cool=1 | 0.17 | mV |
+| startup_peak | cross_fs_hot cool=0 | 0.31 | mV |
+| startup_peak | cross_fs_hot cool=1 | 0.27 | mV |
+| startup_peak | cross_ss_cold_high_supply cool=0 | 0.16 | mV |
+| startup_peak | cross_ss_cold_high_supply cool=1 | 0.16 | mV |
+| range_step_size | cross_ss_hot_res_low | -31.041 | mV |
+| range_step_size | cross_ff_hot | -33.427 | mV |
+| range_step_size | cross_ff_cold | -16.05 | mV |
+| range_step_size | cross_sf_cold | -16.66 | mV |
+| range_step_size | cross_sf_hot | -28.366 | mV |
+| range_step_size | cross_fs_cold | -17.453 | mV |
+| range_step_size | cross_fs_hot | -37.617 | mV |
+| range_step_size | cross_ss_cold_high_supply | -18.45 | mV |
 | tail12_margin | cross_ss_hot_res_low cool=0 | 0.1169 | V |
-| tail12_margin | cross_ss_hot_res_low cool=1 | 0.121 | V |
-| tail12_margin | cross_ff_hot cool=0 | 0.1745 | V |
-| tail12_margin | cross_ff_hot cool=1 | 0.177 | V |
-| tail12_margin | cross_ff_cold cool=0 | 0.3619 | V |
-| tail12_margin | cross_ff_cold cool=1 | 0.3645 | V |
+| tail12_margin | cross_ss_hot_res_low cool=1 | 0.1224 | V |
+| tail12_margin | cross_ff_hot cool=0 | 0.1747 | V |
+| tail12_margin | cross_ff_hot cool=1 | 0.1782 | V |
+| tail12_margin | cross_ff_cold cool=0 | 0.3621 | V |
+| tail12_margin | cross_ff_cold cool=1 | 0.3655 | V |
 | tail12_margin | cross_sf_cold cool=0 | 0.3719 | V |
-| tail12_margin | cross_sf_cold cool=1 | 0.3746 | V |
+| tail12_margin | cross_sf_cold cool=1 | 0.3755 | V |
 | tail12_margin | cross_sf_hot cool=0 | 0.1828 | V |
-| tail12_margin | cross_sf_hot cool=1 | 0.1867 | V |
-| tail12_margin | cross_fs_cold cool=0 | 0.305 | V |
-| tail12_margin | cross_fs_cold cool=1 | 0.3077 | V |
-| tail12_margin | cross_fs_hot cool=0 | 0.1142 | V |
-| tail12_margin | cross_fs_hot cool=1 | 0.1163 | V |
+| tail12_margin | cross_sf_hot cool=1 | 0.1881 | V |
+| tail12_margin | cross_fs_cold cool=0 | 0.3052 | V |
+| tail12_margin | cross_fs_cold cool=1 | 0.3087 | V |
+| tail12_margin | cross_fs_hot cool=0 | 0.1144 | V |
+| tail12_margin | cross_fs_hot cool=1 | 0.1173 | V |
 | tail12_margin | cross_ss_cold_high_supply cool=0 | 0.3105 | V |
-| tail12_margin | cross_ss_cold_high_supply cool=1 | 0.3134 | V |
+| tail12_margin | cross_ss_cold_high_supply cool=1 | 0.3143 | V |
 | tail34_margin | cross_ss_hot_res_low cool=0 | 0.055 | V |
 | tail34_margin | cross_ss_hot_res_low cool=1 | 0.055 | V |
 | tail34_margin | cross_ff_hot cool=0 | 0.1143 | V |
