@@ -31,7 +31,7 @@ where r = I3/I4 is set by the diode voltage difference and by W3/W4. The trim co
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 5bf66dc on 2026-12-24 (signoff 1.6c). The tables are copied row for row from that run's `build/signoff/logbir/spec/table.md` and `build/signoff/logbir_core/spec/table.md`. In every row the core is drawn and extracted (capacitance only). The bias, start-up, amplifier and pin buffers stay schematic, which is why the status reads "on the schematic". Both configurations ended SIGNOFF PASS, and the pending list is empty. The stretch row for supply rejection (50 dB) is missed at 45.04 dB and gates nothing. The drawn core's DRC is clean in both of the kit's decks and its LVS matches. The core is 254.2 um by 237.89 um (60,412 um2). The model row compares the real-number model with the same transistors. The datasheet's characteristics table is generated from the same run.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 5bf66dc on 2026-12-24 (signoff 1.6c). The tables are copied row for row from that run's `build/signoff/logbir/spec/table.md` and `build/signoff/logbir_core/spec/table.md`. In every row the core is drawn and extracted (capacitance only). The bias, start-up, amplifier and pin buffers stay schematic, which is why the status reads "on the schematic". Both configurations ended SIGNOFF PASS, with an empty pending list. The crossing record made after that run (`make crossings`) found the range step outside its project window at the fs crossing at 85 C, which `signoff/pending` now lists. The stretch row for supply rejection (50 dB) is missed at 45.04 dB and gates nothing. The drawn core's DRC is clean in both of the kit's decks and its LVS matches. The core is 254.2 um by 237.89 um (60,412 um2). The model row compares the real-number model with the same transistors. The datasheet's characteristics table is generated from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
