@@ -1,6 +1,5 @@
 # LOGBIR core blocks for the model's parameters
 
-import re
 from pathlib import Path
 
 from measure import MeasureError
@@ -46,15 +45,13 @@ class Device:
     def channel(self):
         return {self.nets[0], self.nets[2]}
 
-    def renamed(self, channel=None, gate=None):
-        # Rename one channel terminal or the gate, leaving the body alone
+    def renamed(self, channel):
+        # Rename a channel terminal, leaving the gate and the body alone
         nets = list(self.nets)
-        for old, new in (channel or {}).items():
+        for old, new in channel.items():
             for index in (0, 2):
                 if nets[index] == old:
                     nets[index] = new
-        if gate:
-            nets[1] = gate
         return " ".join([self.name] + nets + [self.model] + self.parameters)
 
 
@@ -191,13 +188,13 @@ def output_block(blocks):
                       lines)
 
 
-def ratio_widths(blocks):
-    # Width ratio of M2 to M1, both on cs12
+def output_widths(blocks):
+    # Widths of M1 and M2, both on cs12
     first = widths(blocks["output"], gate="vref")
     second = widths(blocks["output"], gate="vd2")
     if first <= 0 or second <= 0:
         raise MeasureError(f"{CORE}: M1 or M2 has no width")
-    return second / first
+    return first, second
 
 
 def pair_widths(blocks):
@@ -208,10 +205,3 @@ def pair_widths(blocks):
     if min(three, four, unit) <= 0:
         raise MeasureError(f"{CORE}: the input pair has no width")
     return three, four, unit
-
-
-def check_names(text):
-    # Refuse a net name that the blocks rely on if the netlist lost it
-    missing = [net for net in ("vd1", "vd2", "cs34", "cs12", "d4") if not re.search(rf"\b{net}\b", text)]
-    if missing:
-        raise MeasureError(f"{CORE}: nets {', '.join(missing)} are missing")

@@ -152,7 +152,7 @@ class Blocks:
         tables = {}
         names = ["temp-sweep", "v(vd1)", "v(vd2)", "i(vsense3)", "i(vsense4)", "i(vtail34)", "v(d4)", "i(vsense2)"]
         for key in list(SPLIT_CODES) + ["supply"]:
-            table = self.runner_table(f"split_{key}.txt", names)
+            table = self.table(f"split_{key}.txt", names)
             tables[key] = table
         return tables
 
@@ -173,7 +173,7 @@ vcool_inverted cool_inverted 0 {vdd}
         self.deck("mirror", circuit, "\n".join(control))
         ratios = {}
         for cool in (0, 1):
-            table = self.runner_table(f"mirror_{cool}.txt", ["temp-sweep", "i(vx)", "i(vsense4)"])
+            table = self.table(f"mirror_{cool}.txt", ["temp-sweep", "i(vx)", "i(vsense4)"])
             ratios[cool] = np.abs(table["i(vx)"]) / table["i(vsense4)"]
         return ratios
 
@@ -199,11 +199,11 @@ bref vref 0 v = 0.9 + 1e7*(i(vx) - i(vtail12)/(1+v(ratio)))
         self.deck("output", circuit, "\n".join(control))
         tables = {}
         for cool in (0, 1):
-            tables[cool] = [self.runner_table(f"output_{cool}_{index}.txt", ["temp-sweep", "v(vref)", "v(vd2)", "i(vx)", "i(vtail12)"])
+            tables[cool] = [self.table(f"output_{cool}_{index}.txt", ["temp-sweep", "v(vref)", "v(vd2)", "i(vx)", "i(vtail12)"])
                             for index in range(len(ratios))]
         return tables
 
-    def runner_table(self, name, columns):
+    def table(self, name, columns):
         table = measure.read_table(self.runner.folder / name, columns)
         if len(table["temp-sweep"]) != len(TEMPERATURES) or np.max(np.abs(table["temp-sweep"] - TEMPERATURES)) > 1e-6:
             raise MeasureError(f"{name}: sweep does not run {LOW:g} to {HIGH:g} C in {STEP:g} C steps")
@@ -581,8 +581,8 @@ def main():
         # Simulate the blocks
         block = Blocks(runner, vdd)
         core = block.core
-        widths = {"pair": blocks.pair_widths(core), "first": blocks.widths(core["output"], gate="vref"),
-                  "second": blocks.widths(core["output"], gate="vd2")}
+        first, second = blocks.output_widths(core)
+        widths = {"pair": blocks.pair_widths(core), "first": first, "second": second}
         block.settle()
         split = block.split()
         ratios = block.mirror()

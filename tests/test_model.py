@@ -29,7 +29,7 @@ def test_core_sorts_into_blocks():
 def test_core_widths():
     core = blocks.read_core(CASES / "core_small.spice")
     assert blocks.pair_widths(core) == (6.67, 8.75, 2.37)
-    assert blocks.ratio_widths(core) == 2.0
+    assert blocks.output_widths(core) == (2.0, 4.0)
 
 
 def test_blocks_bring_out_the_ammeter_nets():
