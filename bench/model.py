@@ -16,6 +16,7 @@ import blocks  # noqa: E402
 import measure  # noqa: E402
 import ngspice  # noqa: E402
 import post  # noqa: E402
+import small_signal  # noqa: E402
 import trim  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -39,9 +40,9 @@ DEGREE = 3
 PARAMETERS = "model_parameters.txt"
 SWEEPS = "model_sweeps.txt"
 
-# Count the ngspice runs: block settle, split, mirror, output, start-up, range step, noise settle
-# and noise, and a settle and a sweep for each range at two codes
-NGSPICE_RUNS = 8 + 2 * 4
+# Count this runner's ngspice runs: block settle, split, mirror, output, start-up, range step,
+# noise settle and noise. The whole-circuit sweeps count on a runner of their own.
+NGSPICE_RUNS = 8
 
 # Refuse a block fit worse than these, since the model's budget is 0.5 mV in all
 SPLIT_FIT = 5e-4
@@ -50,7 +51,7 @@ DIODE_FIT = 20e-6
 TAIL_FIT = 5e-4
 MODEL_AGREEMENT = 2e-6
 NOISE_AGREEMENT = 0.25
-TOLERANCES = "option reltol=1e-6 vntol=1e-9"
+TOLERANCES = trim.TOLERANCES
 
 DIODE = """xdiode vdd vss pbias vd1 vd2 emitter2 model_diode
 vsense2 vd2 emitter2 0
@@ -470,11 +471,7 @@ def timing(runner):
 def noise(runner):
     # Fit white and flicker density to the transistor .noise at code 16, ambient range
     print("noise: .noise on the transistors", flush=True)
-    circuit, control = ngspice.split_deck(ROOT / "bench" / "noise.spice")
-    params = {"cool": 0}
-    state = runner.seed("noise", runner.deck("LOGBIR model noise settle", circuit, params,
-                                             "save ref\noption method=gear\ntran 1u 2m 0 5u\nwrnodev noise_state.txt"))
-    runner.run("noise", runner.deck("LOGBIR model noise", circuit + f"\n.include {state}", params, control))
+    small_signal.settled_run(runner, "noise", {"cool": 0})
     spectrum = measure.read_table(runner.folder / "noise_spectrum.txt", ["frequency", "onoise_spectrum"])
     frequency = spectrum["frequency"]
     density = spectrum["onoise_spectrum"] ** 2

@@ -23,6 +23,13 @@ wrdata {name}_settle.txt ref
 wrnodev {name}_state.txt"""
 
 
+def settled_run(runner, name, params):
+    # Settle the power-up, keep its node voltages, and run the deck's small-signal analyses from them
+    circuit, control = ngspice.split_deck(ngspice.ROOT / "bench" / f"{name}.spice")
+    state = runner.seed(name, runner.deck(f"LOGBIR {name} settle", circuit, params, SETTLE.format(name=name)))
+    runner.run(name, runner.deck(f"LOGBIR {name}", circuit + f"\n.include {state}", params, control))
+
+
 def row_parameters():
     return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in PARAMETERS if os.environ.get(f"SIGNOFF_{key.upper()}")}
 
@@ -37,13 +44,7 @@ def main():
           + ", ".join(f"{key} {value}" for key, value in params.items()), flush=True)
     try:
         runner = ngspice.Runner(limit=2)
-        circuit, control = ngspice.split_deck(ngspice.ROOT / "bench" / f"{name}.spice")
-
-        # Settle the power-up and keep its node voltages
-        state = runner.seed(name, runner.deck(f"LOGBIR {name} settle", circuit, params, SETTLE.format(name=name)))
-
-        # Run the deck's small-signal analyses from that state
-        runner.run(name, runner.deck(f"LOGBIR {name}", circuit + f"\n.include {state}", params, control))
+        settled_run(runner, name, params)
         post.BENCHES[name](runner.folder)
     except MeasureError as error:
         print(f"error: {name}: {error}", file=sys.stderr)
