@@ -346,6 +346,28 @@ def at_frequency(frequency, value, target):
     return float(real)
 
 
+def rejection_db(frequency, gain, target):
+    # Return the supply rejection in dB, -20 log |Vref/Vdd|, at one frequency of a sweep.
+    magnitude = abs(at_frequency(frequency, gain, target))
+    if not math.isfinite(magnitude) or magnitude <= 0:
+        raise MeasureError(f"rejection: supply gain at {target:g} Hz is {magnitude:g}")
+    return -20 * math.log10(magnitude)
+
+
+def least_rejection(frequency, gain):
+    # Return (rejection in dB, frequency) where the supply gain of a sweep is largest.
+    f = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(gain))
+    if f.shape != magnitude.shape or len(f) < 2:
+        raise MeasureError("rejection: frequency and gain differ in shape or are too short")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("rejection: frequency is not positive and increasing")
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
+        raise MeasureError("rejection: supply gain holds zero, nan or inf")
+    index = int(np.argmax(magnitude))
+    return -20 * math.log10(float(magnitude[index])), float(f[index])
+
+
 # Noise
 
 def noise_integral(frequency, density):

@@ -26,6 +26,9 @@ BIAS_FLOOR = 0.1e-6
 REF_FLOOR = 0.9
 BIAS_BAND = 1e-2
 
+# Supply rejection is held from 10 Hz to 10 MHz
+PSRR_BAND = (10.0, 10e6)
+
 NREF = "@m.xdut.xbias.xnref.msky130_fd_pr__nfet_01v8[id]"
 INJECT = "@m.xdut.xstartup.xinject.msky130_fd_pr__pfet_01v8"
 M2_VDSAT = "@m.xreplica_m2.msky130_fd_pr__nfet_05v0_nvt[vdsat]"
@@ -212,10 +215,14 @@ def loop(folder):
 def psrr(folder):
     check_operating_point(folder, "psrr")
     data = table(folder, "psrr.txt", ["frequency", "ref"])
-    gain = abs(measure.at_frequency(data["frequency"], data["ref"], 1e3))
-    if gain <= 0:
-        raise MeasureError("psrr.txt: zero supply gain at 1 kHz")
-    show("psrr_1k_db", -20 * math.log10(gain), 2)
+    frequency = data["frequency"]
+    if frequency[0] > PSRR_BAND[0] * 1.0001 or frequency[-1] < PSRR_BAND[1] * 0.9999:
+        raise MeasureError(f"psrr.txt: sweep runs {frequency[0]:g} to {frequency[-1]:g} Hz, not {PSRR_BAND[0]:g} to {PSRR_BAND[1]:g} Hz")
+    show("psrr_1k_db", measure.rejection_db(frequency, data["ref"], 1e3), 2)
+    show("psrr_100k_db", measure.rejection_db(frequency, data["ref"], 100e3), 2)
+    worst, where = measure.least_rejection(frequency, data["ref"])
+    show("psrr_min_db", worst, 2)
+    show("psrr_min_khz", where / 1e3, 1)
 
 
 def noise(folder):

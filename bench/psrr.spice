@@ -47,7 +47,7 @@ let op_ref = v(ref)
 print op_ref > psrr_op.txt
 
 * Sweep the supply gain to vref
-ac dec 20 10 100k
+ac dec 20 10 10meg
 wrdata psrr.txt ref
 .endc
 .end

@@ -161,6 +161,64 @@ Wire load
   settling at fast_hot slowed from 1.24 to 2.38 us and the slow_cold phase
   margin fell by 2 deg, both inside their limits.
 
+Supply path
+-----------
+
+The runs in this section are ``signoff sim`` runs of the ``psrr``, ``loop``
+and ``op`` benches on the extracted core, with the amplifier changed in a
+scratch copy of the tree, unless a note says otherwise. None of these changes
+is in the design. The amplifier is the one described in the datasheet.
+
+Rejection floor at low frequency
+  The rejection at 10 Hz is 50.0 dB at tt, 51.3 dB at fast_hot, 53.7 dB at
+  slow_cold and 55.3 dB at slow_hot, so curing the feed-through above a few
+  hundred hertz alone leaves about 50 dB at 1 kHz at tt. An AC run on the
+  schematic core at tt with the supply split by group gave these shares of
+  dVref/dVdd: the G mirror's supply alone, which moves ``x``, ``d4`` and the
+  drains of M2 and M4, -22 mV/V; M3's drain alone +15 mV/V; M1's drain
+  alone -0.9 mV/V; the bias, the pbias sources, the amplifier and the pins
+  +5.2 mV/V; in all -3.05 mV/V. M3 and M4 work in weak inversion with their
+  drains about 1.5 V and 0.6 V above ``cs34``, so their output conductances
+  differ and their current ratio moves with the supply. The bias current
+  moves by about 2%/V. The floor is a partial cancellation of these terms.
+  A better bias alone would lower it, and the drains of M3 and M4 need equal
+  voltages, or cascodes, first.
+
+Cancelling capacitor on the amplifier's mirror
+  A second 5.6 pF capacitor from ``d4`` into the amplifier's mirror diode
+  was meant to cancel the current that the Miller capacitor carries into
+  ``amp_stage``. It gave 41.2 dB at 1 kHz at tt, worse than before, because
+  the error comes from the current drawn out of ``x``, which the core can
+  supply only through a Vref error, not from the current into
+  ``amp_stage``.
+
+Amplifier referred to the supply, diode load
+  An amplifier with an nfet_01v8_lvt input pair, ``x`` on the output side
+  and a pfet_01v8_lvt mirror load puts ``amp_stage`` on the supply like
+  ``x``, so the Miller capacitor carries no supply current. A
+  pfet_01v8_lvt transconductor from ``amp_stage``, an nfet mirror and a
+  2 uA pull-up then drive the follower's gate, which had an nfet_01v8_lvt
+  diode to ground. pfet_01v8 loads left the input pair in triode, since
+  their Vsg is 1.29 V at 1.5 uA. With lvt loads and a W1 L10 transconductor,
+  tt gave 49.1 dB at 1 kHz, 21.2 dB at 100 kHz, at least 12.3 dB up to
+  10 MHz and 59 to 67 deg, and fast_hot 50.2 dB and 71 to 76 deg. slow_cold
+  oscillated with Vref swinging from 0.70 to 1.56 V. The follower's gate
+  must sit at Vref less the follower's Vsg, which falls as the pfet
+  threshold rises, while the diode's voltage rises with the nfet threshold,
+  so at slow_cold the diode carried tens of nanoamperes and the conversion
+  gain soared.
+
+Amplifier referred to the supply, resistor load
+  The same amplifier with a 500 kOhm res_high_po load on the follower's
+  gate, and a W2.5 L10 transconductor so that it reaches its current at
+  slow_cold, gave 40 to 49 deg at tt with a unity-gain frequency of 530 kHz,
+  61 kHz at fast_hot and 2 MHz with -15 deg at slow_cold, which still
+  oscillated. The pull-up and the resistor set the transconductor's current
+  from 33 nA to about 1 uA over the corners, and its transconductance with
+  it. This is the third recorded attempt at ``psrr_stretch``, ``psrr_100k``
+  and ``psrr_min``, which stay on the pending list at their figures with the
+  present amplifier.
+
 Bias and start-up
 -----------------
 

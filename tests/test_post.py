@@ -208,20 +208,55 @@ def test_startup_still_drifting_fails(tmp_path):
 
 # Supply rejection and operating-point check
 
-def psrr_folder(folder, op_ref=1.22):
+def psrr_folder(folder, op_ref=1.22, stop=7, peak=None):
     write(folder, "psrr_settle.txt", settle_run(1.22))
     (folder / "psrr_op.txt").write_text(f"op_ref = {op_ref:.6e}\n")
-    frequency = np.logspace(1, 5, 81)
-    gain = 10 ** (-46 / 20) * (1 + 1j * frequency / 100e3)
+    frequency = np.logspace(1, stop, 20 * (stop - 1) + 1)
+    # A zero at 100 kHz and a pole at 1 MHz: 46 dB below the zero, 26 dB above the pole
+    gain = 10 ** (-46 / 20) * (1 + 1j * frequency / 100e3) / (1 + 1j * frequency / 1e6)
+    if peak is not None:
+        # Put a resonance of gain 2 at the named frequency
+        gain = gain + 2 / (1 + 2j * (frequency / peak - peak / frequency))
     lines = ["frequency        ref              ref"]
     lines += [f"{f: .8e} {g.real: .8e} {g.imag: .8e}" for f, g in zip(frequency, gain)]
     (folder / "psrr.txt").write_text("\n".join(lines) + "\n")
 
 
-def test_psrr_at_1_khz(tmp_path, capsys):
+def test_psrr_at_1_khz_and_100_khz(tmp_path, capsys):
     psrr_folder(tmp_path)
     post.psrr(tmp_path)
-    assert figures(capsys)["psrr_1k_db"] == pytest.approx(46.0, abs=0.01)
+    values = figures(capsys)
+    assert values["psrr_1k_db"] == pytest.approx(46.0, abs=0.01)
+    assert values["psrr_100k_db"] == pytest.approx(46.0 - 20 * math.log10(math.sqrt(2 / 1.01)), abs=0.05)
+    assert values["psrr_min_db"] == pytest.approx(26.0, abs=0.1)
+    assert values["psrr_min_khz"] == pytest.approx(10e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("peak", [2e3, 3e6])
+def test_psrr_least_rejection_finds_a_peak(tmp_path, capsys, peak):
+    psrr_folder(tmp_path, peak=peak)
+    post.psrr(tmp_path)
+    values = figures(capsys)
+    assert values["psrr_min_db"] == pytest.approx(-20 * math.log10(2), abs=0.3)
+    assert values["psrr_min_khz"] == pytest.approx(peak / 1e3, rel=0.13)
+
+
+def test_psrr_short_sweep_fails(tmp_path):
+    psrr_folder(tmp_path, stop=5)
+    with pytest.raises(MeasureError, match="not 10 to 1e\\+07 Hz"):
+        post.psrr(tmp_path)
+
+
+def test_least_rejection_picks_the_larger_gain_in_either_order():
+    frequency = np.array([10.0, 100.0, 1e3])
+    assert measure.least_rejection(frequency, np.array([0.01, 0.1, 0.001]))[1] == 100.0
+    assert measure.least_rejection(frequency, np.array([0.001, 0.01, 0.1]))[1] == 1e3
+    assert measure.least_rejection(frequency, np.array([0.1, 0.01, 0.001]))[1] == 10.0
+
+
+def test_least_rejection_refuses_nan():
+    with pytest.raises(MeasureError, match="nan"):
+        measure.least_rejection(np.array([10.0, 100.0]), np.array([0.01, np.nan]))
 
 
 def test_psrr_with_wrong_operating_point_fails(tmp_path):
