@@ -41,8 +41,10 @@ PARAMETERS = "model_parameters.txt"
 SWEEPS = "model_sweeps.txt"
 
 # Count this runner's ngspice runs: block settle, split, mirror, output, start-up, range step,
-# noise settle and noise. The whole-circuit sweeps count on a runner of their own.
+# noise settle and noise. The whole-circuit sweeps count on a runner of their own. The diode
+# ratio bench runs the block settle and the diode sweep alone.
 NGSPICE_RUNS = 8
+DIODE_RUNS = 2
 
 # Refuse a block fit worse than these, since the model's budget is 0.5 mV in all
 SPLIT_FIT = 5e-4
@@ -103,6 +105,18 @@ def fit_cubic(x, y):
     return list(np.polynomial.polynomial.polyfit(x, y, DEGREE))
 
 
+def diode_logarithm(table):
+    # Fit the logarithm of the diodes' current density ratio over temperature and take it at 27 C
+    logarithm = (table["v(vd1)"] - table["v(vd2)"]) / thermal_voltage(TEMPERATURES)
+    coefficients = fit_cubic(scaled(TEMPERATURES), logarithm)
+    value = float(cubic(coefficients, 0.0))
+    if not math.isfinite(value):
+        raise MeasureError(f"diode: ln of the current density ratio is {value}")
+    print(f"diode: ln of the current density ratio {value:.4f} at 27 C "
+          f"({logarithm.min():.4f} to {logarithm.max():.4f})", flush=True)
+    return coefficients, value
+
+
 def code_levels(code, vdd):
     return {f"vtrim{bit}": vdd * ((code >> bit) & 1) for bit in range(5)}
 
@@ -126,11 +140,11 @@ class Blocks:
             text += f"\n.include {self.state}"
         self.runner.run(name, self.runner.deck(f"LOGBIR model {name}", text, {}, control))
 
-    def settle(self):
+    def settle(self, circuit=SPLIT):
         # Settle the bias at the cold end once and seed every block's sweep from it, because the
         # bias's own operating-point search is slow and can fall into the dead state
         print("blocks: settling the bias at -40 C", flush=True)
-        text = self.definitions + "\n" + self.bias + SPLIT
+        text = self.definitions + "\n" + self.bias + circuit
         self.state = self.runner.seed("blocks", self.runner.deck(
             "LOGBIR model blocks settle", text, {},
             f"option temp={LOW:g}\noption method=gear\ntran 1u 600u 0 5u\nwrnodev blocks_state.txt"))
@@ -156,6 +170,13 @@ class Blocks:
             table = self.table(f"split_{key}.txt", names)
             tables[key] = table
         return tables
+
+    def diode(self):
+        # Sources and diodes alone, on the real bias
+        print("blocks: diode block alone", flush=True)
+        columns = ["temp-sweep", "v(vd1)", "v(vd2)", "i(vsense2)"]
+        self.deck("diode", "", f"{self.sweep()}dc temp {LOW:g} {HIGH:g} {STEP:g}\nwrdata diode.txt {' '.join(columns[1:])}")
+        return self.table("diode.txt", columns)
 
     def mirror(self):
         # G mirror ratio with x held at the diode's voltage, as the amplifier holds it
@@ -243,11 +264,7 @@ class Parameters:
         self.values["diode_supply"] = [float(np.mean((split["supply"]["v(vd2)"] - vd2) / SUPPLY_STEP))]
 
         # Logarithm of the diodes' current density ratio
-        logarithm = (table["v(vd1)"] - vd2) / ut
-        self.values["ratio"] = fit_cubic(scaled(TEMPERATURES), logarithm)
-        self.ln_ratio = float(cubic(self.values["ratio"], 0.0))
-        print(f"diode: ln of the current density ratio {self.ln_ratio:.4f} at 27 C "
-              f"({logarithm.min():.4f} to {logarithm.max():.4f})", flush=True)
+        self.values["ratio"], self.ln_ratio = diode_logarithm(table)
 
     def bias(self, split):
         total = split[MID_CODE]["i(vtail34)"]
@@ -565,82 +582,103 @@ def transistors(folder, sweeps):
     return results
 
 
-def main():
+def model(vdd):
+    runner = ngspice.Runner(NGSPICE_RUNS)
+    folder = runner.folder
+
+    # Simulate the blocks
+    block = Blocks(runner, vdd)
+    core = block.core
+    first, second = blocks.output_widths(core)
+    widths = {"pair": blocks.pair_widths(core), "first": first, "second": second}
+    block.settle()
+    split = block.split()
+    ratios = block.mirror()
+    output = block.output(output_ratios(split))
+
+    # Derive the parameters
+    parameters = Parameters(vdd, widths)
+    parameters.diode(split)
+    parameters.bias(split)
+    parameters.pair(split)
+    parameters.mirror(ratios)
+    parameters.output(output)
+    parameters.timing(*timing(runner))
+    white, flicker, circuit_noise = noise(runner)
+    parameters.noise(white, flicker)
+    parameters.write(folder / PARAMETERS)
+
+    # Run the model and hold it to its own equations
+    sweeps, codes, noise_samples, counts = run_model(folder, folder / PARAMETERS)
+    print(f"model: {counts['checks']} checks, {counts['failures']} failures", flush=True)
+    if counts["failures"]:
+        raise MeasureError(f"the model bench counted {counts['failures']} failures")
+    worst_equation = 0.0
+    for (label, cool, code), points in sweeps.items():
+        temperatures = np.array([point[0] for point in points])
+        modelled = np.array([point[1] for point in points])
+        worst_equation = max(worst_equation, float(np.max(np.abs(modelled - parameters.vref(temperatures, vdd, cool, code)))))
+    print(f"model: Verilog against the equations here, largest difference {worst_equation * 1e6:.3f} uV", flush=True)
+    if worst_equation > MODEL_AGREEMENT:
+        raise MeasureError(f"the Verilog and the equations differ by {worst_equation * 1e6:.3f} uV")
+    model_noise = band_noise(noise_samples, 20e-6)
+    print(f"model: noise {model_noise * 1e6:.2f} uV rms from 10 Hz to 10 kHz against {circuit_noise * 1e6:.2f} on the transistors", flush=True)
+    if abs(model_noise / circuit_noise - 1) > NOISE_AGREEMENT:
+        raise MeasureError("the model's noise record misses the transistor density")
+
+    # Compare with the whole circuit
+    circuit = transistors(folder, sweeps)
+    error = 0.0
+    for key, points in sorted(sweeps.items()):
+        label, cool, code = key
+        modelled = np.array([point[1] for point in points])
+        difference = modelled - circuit[key]
+        error = max(error, float(np.max(np.abs(difference))))
+        print(f"compare: {'cooled' if cool else 'ambient'} range, code {code} ({label}): largest difference "
+              f"{np.max(np.abs(difference)) * 1e3:.4f} mV, {' '.join(f'{value * 1e3:+.3f}' for value in difference)}", flush=True)
+
+    # Print the figures
+    print(f"error_mv = {error * 1e3:.4f}")
+    print(f"code_ambient = {codes[0]}")
+    print(f"code_cooled = {codes[1]}")
+    print(f"ln_ratio = {parameters.ln_ratio:.4f}")
+    print(f"mirror_ambient = {cubic(parameters.values['mirror_ambient'], 0.0):.5f}")
+    print(f"mirror_cooled = {cubic(parameters.values['mirror_cooled'], 0.0):.5f}")
+    print(f"settle_powerup_us = {parameters.values['settle'][0]:.2f}")
+    print(f"settle_range_us = {parameters.values['settle'][1]:.2f}")
+    print(f"noise_model_uvrms = {model_noise * 1e6:.2f}")
+
+
+def diode_ratio(vdd):
+    # Sweep the diode block alone and print its current density ratio
+    runner = ngspice.Runner(DIODE_RUNS)
+    block = Blocks(runner, vdd)
+    block.settle(circuit="")
+    _, value = diode_logarithm(block.diode())
+    print(f"ln_ratio = {value:.4f}")
+
+
+MODES = {"model": model, "diode_ratio": diode_ratio}
+
+
+def main(arguments=()):
+    arguments = list(arguments)
+    if len(arguments) > 1 or (arguments and arguments[0] not in MODES):
+        print(f"usage: model.py [{'|'.join(MODES)}]", file=sys.stderr)
+        return 2
+    mode = arguments[0] if arguments else "model"
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    print(f"model: corner {corner}, process {os.environ.get('SIGNOFF_PROCESS', 'unknown')}, vdd {vdd:g}", flush=True)
+    print(f"{mode}: corner {corner}, process {os.environ.get('SIGNOFF_PROCESS', 'unknown')}, vdd {vdd:g}", flush=True)
     try:
         if not math.isfinite(vdd):
             raise MeasureError("SIGNOFF_VDD is not set")
-        runner = ngspice.Runner(NGSPICE_RUNS)
-        folder = runner.folder
-
-        # Simulate the blocks
-        block = Blocks(runner, vdd)
-        core = block.core
-        first, second = blocks.output_widths(core)
-        widths = {"pair": blocks.pair_widths(core), "first": first, "second": second}
-        block.settle()
-        split = block.split()
-        ratios = block.mirror()
-        output = block.output(output_ratios(split))
-
-        # Derive the parameters
-        parameters = Parameters(vdd, widths)
-        parameters.diode(split)
-        parameters.bias(split)
-        parameters.pair(split)
-        parameters.mirror(ratios)
-        parameters.output(output)
-        parameters.timing(*timing(runner))
-        white, flicker, circuit_noise = noise(runner)
-        parameters.noise(white, flicker)
-        parameters.write(folder / PARAMETERS)
-
-        # Run the model and hold it to its own equations
-        sweeps, codes, noise_samples, counts = run_model(folder, folder / PARAMETERS)
-        print(f"model: {counts['checks']} checks, {counts['failures']} failures", flush=True)
-        if counts["failures"]:
-            raise MeasureError(f"the model bench counted {counts['failures']} failures")
-        worst_equation = 0.0
-        for (label, cool, code), points in sweeps.items():
-            temperatures = np.array([point[0] for point in points])
-            model = np.array([point[1] for point in points])
-            worst_equation = max(worst_equation, float(np.max(np.abs(model - parameters.vref(temperatures, vdd, cool, code)))))
-        print(f"model: Verilog against the equations here, largest difference {worst_equation * 1e6:.3f} uV", flush=True)
-        if worst_equation > MODEL_AGREEMENT:
-            raise MeasureError(f"the Verilog and the equations differ by {worst_equation * 1e6:.3f} uV")
-        model_noise = band_noise(noise_samples, 20e-6)
-        print(f"model: noise {model_noise * 1e6:.2f} uV rms from 10 Hz to 10 kHz against {circuit_noise * 1e6:.2f} on the transistors", flush=True)
-        if abs(model_noise / circuit_noise - 1) > NOISE_AGREEMENT:
-            raise MeasureError("the model's noise record misses the transistor density")
-
-        # Compare with the whole circuit
-        circuit = transistors(folder, sweeps)
-        error = 0.0
-        for key, points in sorted(sweeps.items()):
-            label, cool, code = key
-            model = np.array([point[1] for point in points])
-            difference = model - circuit[key]
-            error = max(error, float(np.max(np.abs(difference))))
-            print(f"compare: {'cooled' if cool else 'ambient'} range, code {code} ({label}): largest difference "
-                  f"{np.max(np.abs(difference)) * 1e3:.4f} mV, {' '.join(f'{value * 1e3:+.3f}' for value in difference)}", flush=True)
-
-        # Print the figures
-        print(f"error_mv = {error * 1e3:.4f}")
-        print(f"code_ambient = {codes[0]}")
-        print(f"code_cooled = {codes[1]}")
-        print(f"ln_ratio = {parameters.ln_ratio:.4f}")
-        print(f"mirror_ambient = {cubic(parameters.values['mirror_ambient'], 0.0):.5f}")
-        print(f"mirror_cooled = {cubic(parameters.values['mirror_cooled'], 0.0):.5f}")
-        print(f"settle_powerup_us = {parameters.values['settle'][0]:.2f}")
-        print(f"settle_range_us = {parameters.values['settle'][1]:.2f}")
-        print(f"noise_model_uvrms = {model_noise * 1e6:.2f}")
+        MODES[mode](vdd)
     except MeasureError as error:
-        print(f"error: model: {error}", file=sys.stderr)
+        print(f"error: {mode}: {error}", file=sys.stderr)
         return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

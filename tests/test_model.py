@@ -85,3 +85,48 @@ def test_band_noise_of_white_record():
     samples = np.random.default_rng(3).normal(0, math.sqrt(density / (2 * step)), 50000)
     expected = math.sqrt(density * (10e3 - 10))
     assert model.band_noise(samples, step) == pytest.approx(expected, rel=0.05)
+
+
+# Diode ratio
+
+def diode_table(logarithm):
+    temperature = model.TEMPERATURES
+    kelvin = model.kelvin_ratio(temperature)
+    ut = model.thermal_voltage(temperature)
+    current = 0.5e-6 * kelvin
+    vd2 = 1.17 * (1 - kelvin) + 0.55 * kelvin - 3.0 * ut * np.log(kelvin) + ut * np.log(kelvin)
+    return {"temp-sweep": temperature, "v(vd1)": vd2 + ut * logarithm, "v(vd2)": vd2, "i(vsense2)": current}
+
+
+def test_diode_ratio_of_known_block():
+    table = diode_table(math.log(10) + 0.02 * model.scaled(model.TEMPERATURES))
+    _, value = model.diode_logarithm(table)
+    assert value == pytest.approx(math.log(10), abs=1e-6)
+
+
+def test_model_bench_takes_the_same_diode_ratio():
+    table = diode_table(np.full(len(model.TEMPERATURES), math.log(19 / 3)))
+    supply = dict(table, **{"v(vd2)": table["v(vd2)"] + 1e-4})
+    parameters = model.Parameters(1.8, {})
+    parameters.diode({model.MID_CODE: table, "supply": supply})
+    assert parameters.ln_ratio == pytest.approx(math.log(19 / 3), abs=1e-6)
+    assert parameters.values["ratio"] == pytest.approx(model.diode_logarithm(table)[0], abs=1e-9)
+
+
+def test_diode_ratio_of_nan_block_fails():
+    table = diode_table(np.full(len(model.TEMPERATURES), math.log(10)))
+    table["v(vd1)"][3] = np.nan
+    with pytest.raises(MeasureError, match="ratio is nan"):
+        model.diode_logarithm(table)
+
+
+def test_diode_ratio_bench_without_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model.main(["diode_ratio"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_model_bench_refuses_unknown_mode(capsys):
+    assert model.main(["diodes"]) == 2
+    assert "usage" in capsys.readouterr().err
