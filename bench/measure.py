@@ -195,6 +195,51 @@ def peak_above(time, value, final, start):
     return float(max(0.0, np.max(v[t >= start]) - final))
 
 
+def largest_excursion(time, value, final, start):
+    # Return the largest |value - final| from start on.
+    t = np.asarray(time, dtype=float)
+    v = np.asarray(value, dtype=float)
+    if t.shape != v.shape or len(t) < 2:
+        raise MeasureError("excursion: time and value differ in shape or are too short")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("excursion: time is not increasing")
+    if not (t[0] <= start < t[-1]):
+        raise MeasureError(f"excursion: start {start:g} lies outside the run {t[0]:g} to {t[-1]:g}")
+    if not math.isfinite(final):
+        raise MeasureError(f"excursion: final value {final} is not a number")
+    return float(np.max(np.abs(v[t >= start] - final)))
+
+
+def step_edges(time, value, low, high, tolerance):
+    # Return the start times of one step from low to high and one back, each the last point
+    # within tolerance of the old level before the value crosses the midpoint.
+    t = np.asarray(time, dtype=float)
+    v = np.asarray(value, dtype=float)
+    if t.shape != v.shape or len(t) < 2:
+        raise MeasureError("edges: time and value differ in shape or are too short")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("edges: time is not increasing")
+    if not low < high or tolerance <= 0:
+        raise MeasureError(f"edges: levels {low:g} and {high:g} with tolerance {tolerance:g} are not a step")
+    above = v > 0.5 * (low + high)
+    crossings = [int(index) + 1 for index in np.nonzero(above[1:] != above[:-1])[0]]
+    if len(crossings) != 2 or above[0]:
+        raise MeasureError(f"edges: expected one step up and one step down, found {len(crossings)} crossings "
+                           f"of {0.5 * (low + high):g}" + (" and a start above it" if above[0] else ""))
+
+    # Check the three levels
+    for where, index, level in (("start", 0, low), ("end", -1, low)):
+        if abs(v[index] - level) > tolerance:
+            raise MeasureError(f"edges: value at the {where} is {v[index]:g}, not {level:g}")
+    starts = []
+    for crossing, level in zip(crossings, (low, high)):
+        near = np.nonzero(np.abs(v[:crossing] - level) <= tolerance)[0]
+        if len(near) == 0 or (starts and t[near[-1]] <= starts[-1]):
+            raise MeasureError(f"edges: the value never settles at {level:g} before crossing at {t[crossing]:g}")
+        starts.append(float(t[near[-1]]))
+    return starts[0], starts[1]
+
+
 def agrees(point, settled, absolute=None, relative=None):
     # True when an operating-point value lies within the given band of the settled value.
     if (absolute is None) == (relative is None):

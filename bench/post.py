@@ -20,6 +20,12 @@ NOISE_AGREEMENT = 0.02
 UNAIDED_REF = 1e-3
 UNAIDED_BIAS = 1e-2
 
+# Supply steps, and the tail of each step's window that must be still
+SUPPLY_LOW = 1.62
+SUPPLY_HIGH = 1.98
+SUPPLY_TOLERANCE = 1e-4
+STEP_TAIL = 20e-6
+
 # A dead bias carries picoamperes and leaves Vref near VD2 or below. A live one carries
 # about I_B = 0.5 uA with Vref above 1.05 V at every corner, so these floors tell them apart.
 BIAS_FLOOR = 0.1e-6
@@ -198,6 +204,47 @@ def range_step(folder):
         show(name, value, 2)
 
 
+def window_end(time, ref, stop, what):
+    # Return the mean of Vref over the window's last STEP_TAIL, refusing an end that still drifts
+    inside = time <= stop
+    try:
+        return measure.final_value(time[inside], ref[inside], stop - STEP_TAIL, REF_DRIFT)
+    except MeasureError as error:
+        raise MeasureError(f"supply_step.txt: {what}: {error}") from None
+
+
+def supply_step(folder):
+    data = table(folder, "supply_step.txt", ["time", "ref", "vdd"])
+    time, ref = data["time"], data["ref"]
+    try:
+        up, down = measure.step_edges(time, data["vdd"], SUPPLY_LOW, SUPPLY_HIGH, SUPPLY_TOLERANCE)
+    except MeasureError as error:
+        raise MeasureError(f"supply_step.txt: vdd: {error}") from None
+    print(f"vdd steps up at {up * 1e6:.3f} us and down at {down * 1e6:.3f} us")
+
+    # Require a live, settled start at the low supply
+    before = window_end(time, ref, up, "before the step up")
+    if before < REF_FLOOR:
+        raise MeasureError(f"vref {before:.6f} V before the step up is below {REF_FLOOR} V, so the circuit did not start")
+    print(f"vref {before:.6f} V at {SUPPLY_LOW} V before the steps")
+
+    # Measure each edge against the settled end of its own window
+    windows = {"up": (up, down), "down": (down, time[-1])}
+    excursion, settle = {}, {}
+    for name, (start, stop) in windows.items():
+        inside = (time >= start) & (time <= stop)
+        final = window_end(time[inside], ref[inside], stop, f"window after the step {name}")
+        excursion[name] = measure.largest_excursion(time[inside], ref[inside], final, start)
+        settle[name] = measure.settle_time(time[inside], ref[inside], final, BAND, start)
+        print(f"step {name}: vref settles at {final:.6f} V")
+
+    show("excursion_mv", measure.worst_of(excursion)[1] * 1e3, 3)
+    show("settle_us", measure.worst_of(settle)[1] * 1e6, 2)
+    for name in windows:
+        show(f"excursion_{name}_mv", excursion[name] * 1e3, 3)
+        show(f"settle_{name}_us", settle[name] * 1e6, 2)
+
+
 def loop(folder):
     check_operating_point(folder, "loop")
     closed = table(folder, "loop_closed.txt", ["frequency", "ref"])
@@ -257,6 +304,7 @@ BENCHES = {
     "startup_slow": startup_slow,
     "op_unaided": op_unaided,
     "range_step": range_step,
+    "supply_step": supply_step,
     "loop": loop,
     "psrr": psrr,
     "noise": noise,

@@ -53,7 +53,8 @@ ROWS = [
 
 # Rows that the run judges but the datasheet leaves to the design documents
 DESIGN_ROWS = {
-    "logbir": {"op_live", "tail12_margin", "tail34_margin", "box_cooled_design", "box_ambient_design", "diode_ratio"},
+    "logbir": {"op_live", "tail12_margin", "tail34_margin", "box_cooled_design", "box_ambient_design", "diode_ratio",
+               "supply_step_excursion", "supply_step_settle"},
     "logbir_core": set(),
 }
 

@@ -160,6 +160,54 @@ def test_final_value_and_mean_of_settled_tail():
     assert measure.window_mean(time, np.where(time < 0.5e-3, 0.0, 2.0), 0.5e-3, 1e-3) == pytest.approx(2.0)
 
 
+# Supply steps
+
+def supply_record(rise=100e-6, fall=200e-6, stop=300e-6, low=1.62, high=1.98):
+    time = np.linspace(0, stop, 30001)
+    supply = np.interp(time, [0, rise, rise + 1e-6, fall, fall + 1e-6, stop], [low, low, high, high, low, low])
+    return time, supply
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-6, 200e-6), (150e-6, 250e-6)])
+def test_step_edges_at_the_start_of_each_ramp(rise, fall):
+    time, supply = supply_record(rise, fall)
+    up, down = measure.step_edges(time, supply, 1.62, 1.98, 1e-4)
+    assert up == pytest.approx(rise, abs=1e-12)
+    assert down == pytest.approx(fall, abs=1e-12)
+
+
+def test_step_edges_refuse_a_flat_supply():
+    time = np.linspace(0, 300e-6, 301)
+    with pytest.raises(MeasureError, match="found 0 crossings"):
+        measure.step_edges(time, np.full(301, 1.62), 1.62, 1.98, 1e-4)
+
+
+def test_step_edges_refuse_a_step_down_first():
+    time, supply = supply_record()
+    with pytest.raises(MeasureError, match="start above it"):
+        measure.step_edges(time, 3.6 - supply, 1.62, 1.98, 1e-4)
+
+
+def test_step_edges_refuse_wrong_levels():
+    time, supply = supply_record(high=1.95)
+    with pytest.raises(MeasureError, match="never settles at 1.98"):
+        measure.step_edges(time, supply, 1.62, 1.98, 1e-4)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_excursion_of_either_sign_from_start_on(sign):
+    time = np.linspace(0, 100e-6, 10001)
+    value = 1.17 + np.where(time < 20e-6, 0.05, sign * 0.012 * np.exp(-((time - 50e-6) / 2e-6) ** 2))
+    assert measure.largest_excursion(time, value, 1.17, 20e-6) * 1e3 == pytest.approx(12.0, rel=1e-6)
+    assert measure.largest_excursion(time, value, 1.17, 0.0) * 1e3 == pytest.approx(50.0, rel=1e-6)
+
+
+def test_excursion_start_outside_run_fails():
+    time = np.linspace(0, 100e-6, 101)
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.largest_excursion(time, np.full(101, 1.17), 1.17, 100e-6)
+
+
 # Trim search
 
 def search_with_zero_at(zero):

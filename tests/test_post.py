@@ -82,6 +82,85 @@ def test_range_step_with_missing_run_fails(tmp_path):
         post.range_step(tmp_path)
 
 
+# Supply steps
+
+LOW_REF, HIGH_REF = 1.1700, 1.1720
+
+
+def supply_folder(folder, up, down, start=1.1700, stop=300e-6):
+    # Jump Vref at each supply edge to its new level plus a kick that decays exponentially
+    time = np.linspace(0, stop, 30001)
+    supply = np.interp(time, [0, 100e-6, 101e-6, 200e-6, 201e-6, stop], [1.62, 1.62, 1.98, 1.98, 1.62, 1.62])
+    ref = np.full_like(time, start)
+    for edge, level, (kick, tau) in ((100e-6, HIGH_REF, up), (200e-6, LOW_REF, down)):
+        after = time > edge
+        ref[after] = level + kick * np.exp(-(time[after] - edge) / tau)
+    write(folder, "supply_step.txt", {"time": time, "ref": ref, "vdd": supply})
+
+
+def settle_of(kick, tau, final):
+    return tau * math.log(abs(kick) / (1e-3 * final)) * 1e6
+
+
+@pytest.mark.parametrize("up, down", [
+    ((0.020, 2e-6), (-0.008, 4e-6)),
+    ((0.008, 4e-6), (-0.020, 2e-6)),
+])
+def test_supply_step_figures_in_both_orders(tmp_path, capsys, up, down):
+    supply_folder(tmp_path, up, down)
+    post.supply_step(tmp_path)
+    values = figures(capsys)
+    assert values["excursion_up_mv"] == pytest.approx(abs(up[0]) * 1e3, rel=0.01)
+    assert values["excursion_down_mv"] == pytest.approx(abs(down[0]) * 1e3, rel=0.01)
+    assert values["excursion_mv"] == pytest.approx(20.0, rel=0.01)
+    assert values["settle_up_us"] == pytest.approx(settle_of(*up, HIGH_REF), abs=0.05)
+    assert values["settle_down_us"] == pytest.approx(settle_of(*down, LOW_REF), abs=0.05)
+    assert values["settle_us"] == pytest.approx(settle_of(0.008, 4e-6, 1.171), abs=0.05)
+
+
+def test_supply_step_without_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="supply_step.txt: file missing"):
+        post.supply_step(tmp_path)
+
+
+def test_supply_step_without_supply_column_fails(tmp_path):
+    supply_folder(tmp_path, (0.02, 2e-6), (-0.008, 4e-6))
+    text = (tmp_path / "supply_step.txt").read_text().replace("vdd", "vsupply", 1)
+    (tmp_path / "supply_step.txt").write_text(text)
+    with pytest.raises(MeasureError, match="no column for vdd"):
+        post.supply_step(tmp_path)
+
+
+def test_supply_step_with_garbled_line_fails(tmp_path):
+    supply_folder(tmp_path, (0.02, 2e-6), (-0.008, 4e-6))
+    lines = (tmp_path / "supply_step.txt").read_text().splitlines()
+    lines[500] = lines[500].replace("e-", "x-", 1)
+    (tmp_path / "supply_step.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="line 501 is not numeric"):
+        post.supply_step(tmp_path)
+
+
+def test_supply_step_without_steps_fails(tmp_path):
+    supply_folder(tmp_path, (0.02, 2e-6), (-0.008, 4e-6))
+    data = measure.read_table(tmp_path / "supply_step.txt")
+    data["vdd"] = np.full_like(data["vdd"], 1.62)
+    write(tmp_path, "supply_step.txt", data)
+    with pytest.raises(MeasureError, match="found 0 crossings"):
+        post.supply_step(tmp_path)
+
+
+def test_supply_step_still_drifting_window_fails(tmp_path):
+    supply_folder(tmp_path, (0.02, 2e-6), (-0.008, 30e-6))
+    with pytest.raises(MeasureError, match="after the step down: final value: still moves"):
+        post.supply_step(tmp_path)
+
+
+def test_supply_step_dead_start_fails(tmp_path):
+    supply_folder(tmp_path, (0.02, 2e-6), (-0.008, 4e-6), start=0.41)
+    with pytest.raises(MeasureError, match="did not start"):
+        post.supply_step(tmp_path)
+
+
 # Start-up
 
 NREF = post.NREF
