@@ -1,5 +1,6 @@
 # LOGBIR crossing record
 
+import argparse
 import csv
 import re
 import subprocess
@@ -10,9 +11,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/logbir_crossings.toml"
-BENCHES = ("op", "startup", "range_step")
+BENCHES = ("op", "startup", "range_step", "loop", "psrr")
 OUT = "build/signoff/crossings"
 RECORD = ROOT / "crossings" / "record.md"
+PARTIAL_RECORD = ROOT / OUT / "record.md"
+
+# Loads at which the loop bench must have run, as the stability row names them
+LOOP_LOADS = ("1p", "5p")
 
 RUN_LINE = re.compile(r"^(\w+) (\S+)((?: \w+=\S+)*): (.*)$")
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
@@ -27,8 +32,12 @@ def crossing_corners():
     return corners
 
 
+def command_for(names, cores):
+    return ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(names), "--out", OUT, "-j", str(cores)]
+
+
 def simulate(names, cores):
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(names), "--out", OUT, "-j", str(cores)]
+    command = command_for(names, cores)
     print("crossings: " + " ".join(command), flush=True)
     lines = []
     with subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as process:
@@ -61,15 +70,34 @@ def parse(lines, names):
     return runs, rows
 
 
-def write(corners, runs, rows, values, status):
+def missing_runs(runs, names):
+    # List each crossing that lacks a bench's line, or the loop at one of its loads
+    missing = []
+    for name in names:
+        for bench in BENCHES:
+            ours = [params for run_bench, corner, params, _ in runs if run_bench == bench and corner == name]
+            if not ours:
+                missing.append(f"{bench} at {name}")
+            elif bench == "loop":
+                loads = {part.split("=", 1)[1] for params in ours for part in params.split() if part.startswith("cload=")}
+                missing += [f"loop at {name} with cload={load}" for load in LOOP_LOADS if load not in loads]
+    return missing
+
+
+def write(path, corners, runs, rows, values, status, partial, missing):
     lines = [
         "# LOGBIR crossing record",
         "",
         f"Written by `crossings/record.py` (`make crossings`) on {date.today().isoformat()}. Do not edit it by hand.",
         f"It ran `signoff sim {CONFIG} {' '.join(BENCHES)}` at every crossing below, on the netlists that",
         "signoff/logbir.toml names, with the core drawn and extracted where it has its layout key.",
+        "Each bench runs at every parameter its rows name, so `loop` runs at both loads (cload) in both ranges.",
         "Rows whose limits hold only at the typical corner are shown here for information.",
         f"signoff sim exited {status}, which is not zero when a row misses or a run fails.",
+    ]
+    if partial:
+        lines.append("This run took only the crossings below, so it is a partial record and not the crossing record.")
+    lines += [
         "",
         "## Crossings",
         "",
@@ -99,19 +127,44 @@ def write(corners, runs, rows, values, status):
                 cells = [f"failed: {figures}"] + [""] * (len(names) - 1)
             lines.append(f"| {corner} | {params} | " + " | ".join(cells) + " |")
 
+    if missing:
+        lines += ["", "## Missing runs", "", "signoff sim printed no line for these, so they count as failed.", ""]
+        lines += [f"- {item}" for item in missing]
+
     lines += ["", "## Rows", "", "Each row's verdict over all the crossings, as signoff printed it.", ""]
     lines += [f"- {row}" for row in rows] or ["- no row was judged"]
     lines += ["", "## Values", "", "| Row | Where | Value | Unit |", "|---|---|---|---|"]
     lines += [f"| {value['row']} | {value['where']} | {value['value']} | {value['unit']} |" for value in values]
-    RECORD.write_text("\n".join(lines) + "\n")
-    print(f"crossings: wrote {RECORD.relative_to(ROOT)}", flush=True)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"crossings: wrote {path.relative_to(ROOT)}", flush=True)
 
 
 def main(arguments):
-    cores = int(arguments[0]) if arguments else 4
+    parser = argparse.ArgumentParser(description="Run the crossings outside CI and write their record.")
+    parser.add_argument("cores", nargs="?", type=int, default=4, help="cores for signoff sim (default 4)")
+    parser.add_argument("--crossings", help="only these crossings, with commas between them; the partial "
+                        f"record goes to {PARTIAL_RECORD.relative_to(ROOT)} and crossings/record.md is left alone")
+    parser.add_argument("--dry-run", action="store_true", help="print the signoff command and run nothing")
+    options = parser.parse_args(arguments)
+    if options.cores < 1:
+        raise SystemExit(f"error: {options.cores} cores")
     corners = crossing_corners()
+    partial = options.crossings is not None
+    if partial:
+        chosen = [name for name in options.crossings.split(",") if name]
+        known = {corner["name"] for corner in corners}
+        unknown = [name for name in chosen if name not in known]
+        if not chosen or unknown:
+            raise SystemExit(f"error: {', '.join(unknown) or 'no crossing'} is not a crossing of {CONFIG} "
+                             f"({', '.join(sorted(known))})")
+        corners = [corner for corner in corners if corner["name"] in chosen]
     names = [corner["name"] for corner in corners]
-    lines, status = simulate(names, cores)
+    record = PARTIAL_RECORD if partial else RECORD
+    if options.dry_run:
+        print("crossings: would run " + " ".join(command_for(names, options.cores)), flush=True)
+        print(f"crossings: would write {record.relative_to(ROOT)}", flush=True)
+        return 0
+    lines, status = simulate(names, options.cores)
     runs, rows = parse(lines, set(names))
     if not runs:
         raise SystemExit("error: signoff sim printed no bench line")
@@ -120,11 +173,14 @@ def main(arguments):
         raise SystemExit(f"error: {table} is missing")
     with open(table, newline="") as handle:
         values = list(csv.DictReader(handle))
-    write(corners, runs, rows, values, status)
+    missing = missing_runs(runs, names)
+    write(record, corners, runs, rows, values, status, partial, missing)
     failed = [run for run in runs if not isinstance(run[3], dict)]
     if failed:
         print(f"crossings: {len(failed)} runs gave no figures", flush=True)
-    return 1 if failed or status != 0 else 0
+    for item in missing:
+        print(f"crossings: no line for {item}", flush=True)
+    return 1 if failed or missing or status != 0 else 0
 
 
 if __name__ == "__main__":

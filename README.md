@@ -118,4 +118,4 @@ and the tests with
 
     make test
 
-`make sim BENCH=op CORNER=tt` runs one bench at one corner while you design. `make crossings` runs `op`, `startup` and `range_step` at the crossings of the specification's ranges outside CI and rewrites `crossings/record.md`. `make layout-png` redraws the layout view. Outside CI, `make records` runs the model's long records and rewrites `model/record.md`, `make plots` redraws the datasheet's plots (both install matplotlib from `requirements-plots.txt`), and `make characteristics RUN=build/signoff` writes the datasheet's table from a finished sign-off run.
+`make sim BENCH=op CORNER=tt` runs one bench at one corner while you design. `make crossings` runs `op`, `startup`, `range_step`, `loop` and `psrr` at the crossings of the specification's ranges outside CI and rewrites `crossings/record.md`. `python3 crossings/record.py 2 --crossings NAME` runs some crossings alone and writes a partial record to `build/signoff/crossings/record.md`, and `--dry-run` prints the command without running it. `make layout-png` redraws the layout view. Outside CI, `make records` runs the model's long records and rewrites `model/record.md`, `make plots` redraws the datasheet's plots (both install matplotlib from `requirements-plots.txt`), and `make characteristics RUN=build/signoff` writes the datasheet's table from a finished sign-off run.
