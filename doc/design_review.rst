@@ -6,7 +6,8 @@ concrete cases by hand with the kit's model numbers, and a second reading of
 the plan added two more cases. The first cut was then reviewed as built, from
 its netlists and the waveforms of its sign-off run, which gave rows 17 to 23.
 Rows 24 to 30 record where the design departs from the specification or the
-plan, or changes it. Each finding below gives the failing case, its severity, the fix in the
+plan, or changes it. Rows 31 and 32 come from a review of the landed design on
+cases that no bench named. Each finding below gives the failing case, its severity, the fix in the
 design, and the bench or run that shows the fix. The figures quoted as fixes
 come from the runs named in the last column.
 
@@ -287,3 +288,31 @@ come from the runs named in the last column.
        bias current and D2's voltage. Every term is fitted to its own block
        at the corner, none to the whole circuit's output.
      - project row ``diode_ratio`` and locked row ``model_agreement``
+   * - 31
+     - serious
+     - Vref follows the supply above a few hundred hertz. The rejection is
+       45.0 to 46.1 dB at 1 kHz, 7.9 to 8.5 dB at 100 kHz, and Vref gains on
+       the supply by up to 5.2 dB near 1 MHz. A 1 us supply step between
+       1.62 and 1.98 V moves Vref by 204 to 522 mV. ``x`` follows the supply
+       through the G mirror, and the Miller capacitor from ``x`` to the
+       ground-referred ``amp_stage`` draws a current out of ``x`` that the
+       core can supply only through a Vref error.
+     - Not fixed. The rejection at 10 Hz is itself only 50.0 dB at tt, so
+       the fix needs the drains of M3 and M4 and the bias current as well as
+       a compensation referred to the supply like ``x``. A regulated rail has
+       no headroom at 1.62 V. A cancelling capacitor and two amplifiers
+       referred to the supply were tried and recorded in the design notes.
+       The rows stay on the pending list at their figures.
+     - ``psrr`` to 10 MHz with project rows ``psrr_100k`` and ``psrr_min``,
+       ``supply_step`` with project rows ``supply_step_excursion`` and
+       ``supply_step_settle``, and the stretch row ``psrr_stretch``, at every
+       corner
+   * - 32
+     - minor
+     - The loop's phase margin was run only at the four corners. At ff,
+       1.62 V, -40 C and 5 pF it reads 45.09 deg at code 0 and 45.42 deg at
+       code 16, with no wiring in the amplifier.
+     - The crossing record runs ``loop`` at 1 and 5 pF and ``psrr`` at every
+       crossing, beside ``op``, ``startup`` and ``range_step``. The amplifier
+       is unchanged, so its margin is as the record gives it.
+     - ``make crossings``
