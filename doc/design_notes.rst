@@ -215,9 +215,41 @@ Amplifier referred to the supply, resistor load
   61 kHz at fast_hot and 2 MHz with -15 deg at slow_cold, which still
   oscillated. The pull-up and the resistor set the transconductor's current
   from 33 nA to about 1 uA over the corners, and its transconductance with
-  it. This is the third recorded attempt at ``psrr_stretch``, ``psrr_100k``
-  and ``psrr_min``, which stay on the pending list at their figures with the
-  present amplifier.
+  it.
+
+Amplifier referred to the supply, degenerated transconductor
+  A source resistor on the transconductor sets its transconductance near
+  1/R_s, so the gain to the follower's gate rests on a resistor ratio.
+  With a resistor to ground as the gate's load, the gain, the pull-up and
+  the resistor conflict. The resistor must carry the gate's 0.5 to 0.9 V,
+  the transconductor's largest current (at 1.62 V, about 0.57 V over R_s)
+  must exceed the pull-up, and the gain is the resistor ratio, so a gain
+  near 1 leaves the largest current below the pull-up. A build with
+  R_s = 1.6 MOhm, a 400 kOhm load and a 4:1 mirror latched with Vref at the
+  supply at tt. With the load made a 600 kOhm resistor in series with
+  4.4 pF, which carries no DC current, the loop puts the gate wherever the
+  follower needs it. That build met 56.6 to 61.7 deg at 229 to 253 kHz,
+  29.3 to 34.3 dB at 100 kHz and 17.6 to 18.9 dB at least up to 10 MHz at tt
+  and slow_cold, with 50.0 dB at 1 kHz at tt. It peaked 654 to 677 mV at
+  power-up at tt. The pbias pull-up follows the bias current's overshoot
+  after start-up (3.4 uA against 0.5 uA at tt), while the degenerated
+  transconductor sinks at most 0.87 uA, so the gate rises as soon as the
+  hold lets go. Clearing the hold only when both ``nbias`` and the
+  transconductor's mirror run left 615 mV. An undegenerated transconductor
+  sinks enough but made the loop ring at tt. These builds are the fourth and
+  fifth recorded attempts. ``psrr_stretch``, ``psrr_100k``, ``psrr_min`` and
+  ``supply_step_excursion`` stay on the pending list at their figures with
+  the present amplifier.
+
+M3 drain on a diode
+  With M3's drain moved from the supply onto a pfet_01v8_lvt diode of about
+  the G mirror diode's current density, so that M3 and M4 see equal drain
+  voltages, the rejection at 10 Hz rose to 52.5 dB at tt, 52.2 dB at
+  fast_hot, 82.2 dB at slow_cold and 60.7 dB at slow_hot (schematic core).
+  The trim moved, and slow_cold trimmed at codes 1 and 3 with a cooled
+  reserve of 7.64 uV/K against 20 (``trim`` bench, schematic core). Moving
+  M1's drain onto the same diode as well broke the operating point at the
+  slow corners. Neither change is in the design.
 
 Bias and start-up
 -----------------

@@ -300,8 +300,9 @@ come from the runs named in the last column.
      - Not fixed. The rejection at 10 Hz is itself only 50.0 dB at tt, so
        the fix needs the drains of M3 and M4 and the bias current as well as
        a compensation referred to the supply like ``x``. A regulated rail has
-       no headroom at 1.62 V. A cancelling capacitor and two amplifiers
-       referred to the supply were tried and recorded in the design notes.
+       no headroom at 1.62 V. A cancelling capacitor and four builds of an
+       amplifier referred to the supply were tried and recorded in the
+       design notes.
        The rows stay on the pending list at their figures.
      - ``psrr`` to 10 MHz with project rows ``psrr_100k`` and ``psrr_min``,
        ``supply_step`` with project rows ``supply_step_excursion`` and

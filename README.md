@@ -31,7 +31,7 @@ where r = I3/I4 is set by the diode voltage difference and by W3/W4. The trim co
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 5bf66dc on 2026-12-24 (signoff 1.6c). The tables are copied row for row from that run's `build/signoff/logbir/spec/table.md` and `build/signoff/logbir_core/spec/table.md`. In every row the core is drawn and extracted (capacitance only). The bias, start-up, amplifier and pin buffers stay schematic, which is why the status reads "on the schematic". Both configurations ended SIGNOFF PASS, with an empty pending list. The crossing record made after that run (`make crossings`) found the range step outside its project window at the fs crossing at 85 C, which `signoff/pending` now lists. The stretch row for supply rejection (50 dB) is missed at 45.04 dB and gates nothing. The drawn core's DRC is clean in both of the kit's decks and its LVS matches. The core is 254.2 um by 237.89 um (60,412 um2). The model row compares the real-number model with the same transistors. The datasheet's characteristics table is generated from the same run.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 177c1fe on 2026-12-24 (signoff 1.6c), with an empty HOME, in 13.4 minutes. The tables are copied row for row from that run's `build/signoff/logbir/spec/table.md` and `build/signoff/logbir_core/spec/table.md`. In every row the core is drawn and extracted (capacitance only). The bias, start-up, amplifier and pin buffers stay schematic, which is why the status reads "on the schematic". The drawn core ended SIGNOFF PASS and the main configuration SIGNOFF OPEN, because three project rows on supply rejection miss and stand on the pending list: the rejection at 100 kHz, the least rejection up to 10 MHz and the excursion after a 1 us supply step. The stretch row for supply rejection (50 dB at 1 kHz) is missed at 45.04 dB and gates nothing. The design notes record the attempts at a fix and why none is in the design yet. All three planted faults were caught, in 94 s. The drawn core's DRC is clean in both of the kit's decks and its LVS matches. The core is 254.2 um by 237.89 um (60,412 um2). The model row compares the real-number model with the same transistors. The datasheet's characteristics table is generated from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,6 +65,10 @@ Every figure below comes from the sign-off run that `.ci/run` made on a clean cl
 | slope step of code 4 against code 0 at the ambient centre | at least 10.4, at most 31.2 | 29.22 | uV/K | slow_hot | 28.27 | 29.22 | met on the schematic |
 | slope step of code 8 against code 0 at the ambient centre | at least 20.8, at most 62.4 | 59.45 | uV/K | slow_hot | 57.57 | 59.45 | met on the schematic |
 | slope step of code 16 against code 0 at the ambient centre | at least 41.6, at most 124.8 | 123.25 | uV/K | slow_hot | 119.64 | 123.25 | met on the schematic |
+| supply rejection at 100 kHz | at least 20 | 7.93 | dB | tt cool=1 | 7.93 | 8.5 | missed on the schematic |
+| smallest supply rejection from 10 Hz to 10 MHz | at least 6 | -5.17 | dB | slow_cold cool=0 | -5.17 | -3.39 | missed on the schematic |
+| largest distance of Vref from its new settled value after a 1 us supply step between 1.62 and 1.98 V, either direction | at most 50 | 521.56 | mV | slow_cold | 203.69 | 521.56 | missed on the schematic |
+| from the start of a 1 us supply step between 1.62 and 1.98 V to within 0.1% of the new Vref, either direction | at most 10 | 7.6 | us | fast_hot | 5.83 | 7.6 | met on the schematic |
 | logarithm of D1's current density over D2's at 27 C, from the model's diode block | at least 2.2, at most 2.45 | 2.3502 |  | slow_cold | 2.3445 | 2.3502 | met on the schematic |
 | output tail Vds minus vdsat, mid code | at least 0.05 | 0.1169 | V | slow_hot cool=0 | 0.1169 | 0.3202 | met on the schematic |
 | input tail Vds minus vdsat, mid code | at least 0.05 | 0.055 | V | slow_hot cool=0 | 0.055 | 0.2623 | met on the schematic |
