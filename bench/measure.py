@@ -180,34 +180,29 @@ def settle_time(time, value, final, tolerance, start):
     return float(max(crossing, start) - start)
 
 
-def peak_above(time, value, final, start):
-    # Return the largest excursion of value above final from start on, or 0 when it stays below.
+def record_from(time, value, final, start, what):
+    # Return the part of a record from start on, refusing a short, unordered or unanchored one.
     t = np.asarray(time, dtype=float)
     v = np.asarray(value, dtype=float)
     if t.shape != v.shape or len(t) < 2:
-        raise MeasureError("peak: time and value differ in shape or are too short")
+        raise MeasureError(f"{what}: time and value differ in shape or are too short")
     if np.any(np.diff(t) < 0):
-        raise MeasureError("peak: time is not increasing")
+        raise MeasureError(f"{what}: time is not increasing")
     if not (t[0] <= start < t[-1]):
-        raise MeasureError(f"peak: start {start:g} lies outside the run {t[0]:g} to {t[-1]:g}")
+        raise MeasureError(f"{what}: start {start:g} lies outside the run {t[0]:g} to {t[-1]:g}")
     if not math.isfinite(final):
-        raise MeasureError(f"peak: final value {final} is not a number")
-    return float(max(0.0, np.max(v[t >= start]) - final))
+        raise MeasureError(f"{what}: final value {final} is not a number")
+    return v[t >= start]
+
+
+def peak_above(time, value, final, start):
+    # Return the largest excursion of value above final from start on, or 0 when it stays below.
+    return float(max(0.0, np.max(record_from(time, value, final, start, "peak")) - final))
 
 
 def largest_excursion(time, value, final, start):
     # Return the largest |value - final| from start on.
-    t = np.asarray(time, dtype=float)
-    v = np.asarray(value, dtype=float)
-    if t.shape != v.shape or len(t) < 2:
-        raise MeasureError("excursion: time and value differ in shape or are too short")
-    if np.any(np.diff(t) < 0):
-        raise MeasureError("excursion: time is not increasing")
-    if not (t[0] <= start < t[-1]):
-        raise MeasureError(f"excursion: start {start:g} lies outside the run {t[0]:g} to {t[-1]:g}")
-    if not math.isfinite(final):
-        raise MeasureError(f"excursion: final value {final} is not a number")
-    return float(np.max(np.abs(v[t >= start] - final)))
+    return float(np.max(np.abs(record_from(time, value, final, start, "excursion") - final)))
 
 
 def step_edges(time, value, low, high, tolerance):

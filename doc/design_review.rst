@@ -314,6 +314,8 @@ come from the runs named in the last column.
        1.62 V, -40 C and 5 pF it reads 45.09 deg at code 0 and 45.42 deg at
        code 16, with no wiring in the amplifier.
      - The crossing record runs ``loop`` at 1 and 5 pF and ``psrr`` at every
-       crossing, beside ``op``, ``startup`` and ``range_step``. The amplifier
-       is unchanged, so its margin is as the record gives it.
-     - ``make crossings``
+       crossing, beside ``op``, ``startup`` and ``range_step``. Its run of
+       2026-12-25 gives 45.42 deg at the least, at ``cross_ff_cold`` with
+       5 pF in the ambient range, so the row is met at every crossing but
+       leaves no room for the amplifier's wiring. The amplifier is unchanged.
+     - ``make crossings`` (the crossing record)

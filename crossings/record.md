@@ -1,8 +1,9 @@
 # LOGBIR crossing record
 
-Written by `crossings/record.py` (`make crossings`) on 2026-12-24. Do not edit it by hand.
-It ran `signoff sim crossings/logbir_crossings.toml op startup range_step` at every crossing below, on the netlists that
+Written by `crossings/record.py` (`make crossings`) on 2026-12-25. Do not edit it by hand.
+It ran `signoff sim crossings/logbir_crossings.toml op startup range_step loop psrr` at every crossing below, on the netlists that
 signoff/logbir.toml names, with the core drawn and extracted where it has its layout key.
+Each bench runs at every parameter its rows name, so `loop` runs at both loads (cload) in both ranges.
 Rows whose limits hold only at the typical corner are shown here for information.
 signoff sim exited 1, which is not zero when a row misses or a run fails.
 
@@ -74,6 +75,64 @@ signoff sim exited 1, which is not zero when a row misses or a run fails.
 | cross_fs_hot |  | 2.05 | -37.617 | 2.05 | 1.91 |
 | cross_ss_cold_high_supply |  | 2.69 | -18.45 | 1.54 | 2.69 |
 
+## loop
+
+| Crossing | Parameters | pm_deg | ugf_khz |
+|---|---|---|---|
+| cross_ss_hot_res_low | cload=1p cool=0 | 63.59 | 318.8 |
+| cross_ss_hot_res_low | cload=1p cool=1 | 65.38 | 305.56 |
+| cross_ss_hot_res_low | cload=5p cool=0 | 58.83 | 317.06 |
+| cross_ss_hot_res_low | cload=5p cool=1 | 60.8 | 304.08 |
+| cross_ff_hot | cload=1p cool=0 | 60.97 | 252.9 |
+| cross_ff_hot | cload=1p cool=1 | 62.72 | 241.49 |
+| cross_ff_hot | cload=5p cool=0 | 55.48 | 250.83 |
+| cross_ff_hot | cload=5p cool=1 | 57.44 | 239.74 |
+| cross_ff_cold | cload=1p cool=0 | 52.48 | 334.7 |
+| cross_ff_cold | cload=1p cool=1 | 54.78 | 316.41 |
+| cross_ff_cold | cload=5p cool=0 | 45.42 | 328.41 |
+| cross_ff_cold | cload=5p cool=1 | 48.02 | 311.23 |
+| cross_sf_cold | cload=1p cool=0 | 53.72 | 374.53 |
+| cross_sf_cold | cload=1p cool=1 | 55.96 | 354.84 |
+| cross_sf_cold | cload=5p cool=0 | 47.14 | 368.66 |
+| cross_sf_cold | cload=5p cool=1 | 49.65 | 349.97 |
+| cross_sf_hot | cload=1p cool=0 | 61.89 | 284.58 |
+| cross_sf_hot | cload=1p cool=1 | 63.71 | 271.19 |
+| cross_sf_hot | cload=5p cool=0 | 56.74 | 282.58 |
+| cross_sf_hot | cload=5p cool=1 | 58.78 | 269.52 |
+| cross_fs_cold | cload=1p cool=0 | 55.43 | 365.61 |
+| cross_fs_cold | cload=1p cool=1 | 57.59 | 346.42 |
+| cross_fs_cold | cload=5p cool=0 | 48.87 | 360.03 |
+| cross_fs_cold | cload=5p cool=1 | 51.3 | 341.8 |
+| cross_fs_hot | cload=1p cool=0 | 62.51 | 271.97 |
+| cross_fs_hot | cload=1p cool=1 | 64.18 | 261.68 |
+| cross_fs_hot | cload=5p cool=0 | 57.38 | 270.2 |
+| cross_fs_hot | cload=5p cool=1 | 59.22 | 260.14 |
+| cross_ss_cold_high_supply | cload=1p cool=0 | 56.75 | 428.77 |
+| cross_ss_cold_high_supply | cload=1p cool=1 | 58.85 | 407.26 |
+| cross_ss_cold_high_supply | cload=5p cool=0 | 50.73 | 423.51 |
+| cross_ss_cold_high_supply | cload=5p cool=1 | 53.09 | 402.87 |
+
+## psrr
+
+| Crossing | Parameters | psrr_1k_db | psrr_100k_db | psrr_min_db | psrr_min_khz |
+|---|---|---|---|---|---|
+| cross_ss_hot_res_low | cool=0 | 46.14 | 8.5 | -3.83 | 1000 |
+| cross_ss_hot_res_low | cool=1 | 45.96 | 8.12 | -3.39 | 1000 |
+| cross_ff_hot | cool=0 | 44.22 | 6.78 | -4.57 | 794.3 |
+| cross_ff_hot | cool=1 | 44.01 | 6.36 | -4.14 | 794.3 |
+| cross_ff_cold | cool=0 | 45.15 | 8.08 | -6.6 | 891.3 |
+| cross_ff_cold | cool=1 | 45.04 | 7.69 | -5.89 | 891.3 |
+| cross_sf_cold | cool=0 | 47.35 | 8.95 | -6.22 | 1000 |
+| cross_sf_cold | cool=1 | 47.08 | 8.57 | -5.52 | 1000 |
+| cross_sf_hot | cool=0 | 45.18 | 7.62 | -4.31 | 891.3 |
+| cross_sf_hot | cool=1 | 45 | 7.21 | -3.82 | 891.3 |
+| cross_fs_cold | cool=0 | 45.81 | 8.94 | -5.82 | 1000 |
+| cross_fs_cold | cool=1 | 45.71 | 8.54 | -5.18 | 1000 |
+| cross_fs_hot | cool=0 | 45.01 | 7.48 | -4.13 | 794.3 |
+| cross_fs_hot | cool=1 | 44.7 | 7.07 | -3.8 | 794.3 |
+| cross_ss_cold_high_supply | cool=0 | 45.63 | 9.92 | -5.5 | 1258.9 |
+| cross_ss_cold_high_supply | cool=1 | 45.66 | 9.56 | -4.86 | 1258.9 |
+
 ## Rows
 
 Each row's verdict over all the crossings, as signoff printed it.
@@ -84,8 +143,13 @@ Each row's verdict over all the crossings, as signoff printed it.
 - startup, met on the schematic: 1 (at least 1) at cross_ss_hot_res_low cool=0; 16 values from 1 to 1
 - settle_powerup, met on the schematic: 43 us (at most 50) at cross_sf_hot cool=1; 16 values from 20.75 to 43
 - settle_range, met on the schematic: 2.69 us (at most 50) at cross_ss_cold_high_supply; 8 values from 1.73 to 2.69
+- stability, met on the schematic: 45.42 deg (at least 45) at cross_ff_cold cload=5p cool=0; 32 values from 45.42 to 65.38
+- psrr, met on the schematic: 44.01 dB (at least 40) at cross_ff_hot cool=1; 16 values from 44.01 to 47.35
+- psrr_stretch, missed on the schematic: 44.01 dB (at least 50) at cross_ff_hot cool=1; 16 values from 44.01 to 47.35, 16 outside
 - startup_peak, met on the schematic: 0.71 mV (at most 100) at cross_ff_cold cool=0; 16 values from 0.1 to 0.71
 - range_step_size, missed on the schematic: -37.617 mV (at least -35, at most -9) at cross_fs_hot; 8 values from -37.617 to -16.05, 1 outside
+- psrr_100k, missed on the schematic: 6.36 dB (at least 20) at cross_ff_hot cool=1; 16 values from 6.36 to 9.92, 16 outside
+- psrr_min, missed on the schematic: -6.6 dB (at least 6) at cross_ff_cold cool=0; 16 values from -6.6 to -3.39, 16 outside
 - tail12_margin, met on the schematic: 0.1144 V (at least 0.05) at cross_fs_hot cool=0; 16 values from 0.1144 to 0.3755
 - tail34_margin, met on the schematic: 0.055 V (at least 0.05) at cross_ss_hot_res_low cool=0; 16 values from 0.055 to 0.3092
 
@@ -181,6 +245,70 @@ Each row's verdict over all the crossings, as signoff printed it.
 | settle_range | cross_fs_cold | 1.73 | us |
 | settle_range | cross_fs_hot | 2.05 | us |
 | settle_range | cross_ss_cold_high_supply | 2.69 | us |
+| stability | cross_ss_hot_res_low cload=1p cool=0 | 63.59 | deg |
+| stability | cross_ss_hot_res_low cload=1p cool=1 | 65.38 | deg |
+| stability | cross_ss_hot_res_low cload=5p cool=0 | 58.83 | deg |
+| stability | cross_ss_hot_res_low cload=5p cool=1 | 60.8 | deg |
+| stability | cross_ff_hot cload=1p cool=0 | 60.97 | deg |
+| stability | cross_ff_hot cload=1p cool=1 | 62.72 | deg |
+| stability | cross_ff_hot cload=5p cool=0 | 55.48 | deg |
+| stability | cross_ff_hot cload=5p cool=1 | 57.44 | deg |
+| stability | cross_ff_cold cload=1p cool=0 | 52.48 | deg |
+| stability | cross_ff_cold cload=1p cool=1 | 54.78 | deg |
+| stability | cross_ff_cold cload=5p cool=0 | 45.42 | deg |
+| stability | cross_ff_cold cload=5p cool=1 | 48.02 | deg |
+| stability | cross_sf_cold cload=1p cool=0 | 53.72 | deg |
+| stability | cross_sf_cold cload=1p cool=1 | 55.96 | deg |
+| stability | cross_sf_cold cload=5p cool=0 | 47.14 | deg |
+| stability | cross_sf_cold cload=5p cool=1 | 49.65 | deg |
+| stability | cross_sf_hot cload=1p cool=0 | 61.89 | deg |
+| stability | cross_sf_hot cload=1p cool=1 | 63.71 | deg |
+| stability | cross_sf_hot cload=5p cool=0 | 56.74 | deg |
+| stability | cross_sf_hot cload=5p cool=1 | 58.78 | deg |
+| stability | cross_fs_cold cload=1p cool=0 | 55.43 | deg |
+| stability | cross_fs_cold cload=1p cool=1 | 57.59 | deg |
+| stability | cross_fs_cold cload=5p cool=0 | 48.87 | deg |
+| stability | cross_fs_cold cload=5p cool=1 | 51.3 | deg |
+| stability | cross_fs_hot cload=1p cool=0 | 62.51 | deg |
+| stability | cross_fs_hot cload=1p cool=1 | 64.18 | deg |
+| stability | cross_fs_hot cload=5p cool=0 | 57.38 | deg |
+| stability | cross_fs_hot cload=5p cool=1 | 59.22 | deg |
+| stability | cross_ss_cold_high_supply cload=1p cool=0 | 56.75 | deg |
+| stability | cross_ss_cold_high_supply cload=1p cool=1 | 58.85 | deg |
+| stability | cross_ss_cold_high_supply cload=5p cool=0 | 50.73 | deg |
+| stability | cross_ss_cold_high_supply cload=5p cool=1 | 53.09 | deg |
+| psrr | cross_ss_hot_res_low cool=0 | 46.14 | dB |
+| psrr | cross_ss_hot_res_low cool=1 | 45.96 | dB |
+| psrr | cross_ff_hot cool=0 | 44.22 | dB |
+| psrr | cross_ff_hot cool=1 | 44.01 | dB |
+| psrr | cross_ff_cold cool=0 | 45.15 | dB |
+| psrr | cross_ff_cold cool=1 | 45.04 | dB |
+| psrr | cross_sf_cold cool=0 | 47.35 | dB |
+| psrr | cross_sf_cold cool=1 | 47.08 | dB |
+| psrr | cross_sf_hot cool=0 | 45.18 | dB |
+| psrr | cross_sf_hot cool=1 | 45.0 | dB |
+| psrr | cross_fs_cold cool=0 | 45.81 | dB |
+| psrr | cross_fs_cold cool=1 | 45.71 | dB |
+| psrr | cross_fs_hot cool=0 | 45.01 | dB |
+| psrr | cross_fs_hot cool=1 | 44.7 | dB |
+| psrr | cross_ss_cold_high_supply cool=0 | 45.63 | dB |
+| psrr | cross_ss_cold_high_supply cool=1 | 45.66 | dB |
+| psrr_stretch | cross_ss_hot_res_low cool=0 | 46.14 | dB |
+| psrr_stretch | cross_ss_hot_res_low cool=1 | 45.96 | dB |
+| psrr_stretch | cross_ff_hot cool=0 | 44.22 | dB |
+| psrr_stretch | cross_ff_hot cool=1 | 44.01 | dB |
+| psrr_stretch | cross_ff_cold cool=0 | 45.15 | dB |
+| psrr_stretch | cross_ff_cold cool=1 | 45.04 | dB |
+| psrr_stretch | cross_sf_cold cool=0 | 47.35 | dB |
+| psrr_stretch | cross_sf_cold cool=1 | 47.08 | dB |
+| psrr_stretch | cross_sf_hot cool=0 | 45.18 | dB |
+| psrr_stretch | cross_sf_hot cool=1 | 45.0 | dB |
+| psrr_stretch | cross_fs_cold cool=0 | 45.81 | dB |
+| psrr_stretch | cross_fs_cold cool=1 | 45.71 | dB |
+| psrr_stretch | cross_fs_hot cool=0 | 45.01 | dB |
+| psrr_stretch | cross_fs_hot cool=1 | 44.7 | dB |
+| psrr_stretch | cross_ss_cold_high_supply cool=0 | 45.63 | dB |
+| psrr_stretch | cross_ss_cold_high_supply cool=1 | 45.66 | dB |
 | startup_peak | cross_ss_hot_res_low cool=0 | 0.11 | mV |
 | startup_peak | cross_ss_hot_res_low cool=1 | 0.1 | mV |
 | startup_peak | cross_ff_hot cool=0 | 0.24 | mV |
@@ -205,6 +333,38 @@ Each row's verdict over all the crossings, as signoff printed it.
 | range_step_size | cross_fs_cold | -17.453 | mV |
 | range_step_size | cross_fs_hot | -37.617 | mV |
 | range_step_size | cross_ss_cold_high_supply | -18.45 | mV |
+| psrr_100k | cross_ss_hot_res_low cool=0 | 8.5 | dB |
+| psrr_100k | cross_ss_hot_res_low cool=1 | 8.12 | dB |
+| psrr_100k | cross_ff_hot cool=0 | 6.78 | dB |
+| psrr_100k | cross_ff_hot cool=1 | 6.36 | dB |
+| psrr_100k | cross_ff_cold cool=0 | 8.08 | dB |
+| psrr_100k | cross_ff_cold cool=1 | 7.69 | dB |
+| psrr_100k | cross_sf_cold cool=0 | 8.95 | dB |
+| psrr_100k | cross_sf_cold cool=1 | 8.57 | dB |
+| psrr_100k | cross_sf_hot cool=0 | 7.62 | dB |
+| psrr_100k | cross_sf_hot cool=1 | 7.21 | dB |
+| psrr_100k | cross_fs_cold cool=0 | 8.94 | dB |
+| psrr_100k | cross_fs_cold cool=1 | 8.54 | dB |
+| psrr_100k | cross_fs_hot cool=0 | 7.48 | dB |
+| psrr_100k | cross_fs_hot cool=1 | 7.07 | dB |
+| psrr_100k | cross_ss_cold_high_supply cool=0 | 9.92 | dB |
+| psrr_100k | cross_ss_cold_high_supply cool=1 | 9.56 | dB |
+| psrr_min | cross_ss_hot_res_low cool=0 | -3.83 | dB |
+| psrr_min | cross_ss_hot_res_low cool=1 | -3.39 | dB |
+| psrr_min | cross_ff_hot cool=0 | -4.57 | dB |
+| psrr_min | cross_ff_hot cool=1 | -4.14 | dB |
+| psrr_min | cross_ff_cold cool=0 | -6.6 | dB |
+| psrr_min | cross_ff_cold cool=1 | -5.89 | dB |
+| psrr_min | cross_sf_cold cool=0 | -6.22 | dB |
+| psrr_min | cross_sf_cold cool=1 | -5.52 | dB |
+| psrr_min | cross_sf_hot cool=0 | -4.31 | dB |
+| psrr_min | cross_sf_hot cool=1 | -3.82 | dB |
+| psrr_min | cross_fs_cold cool=0 | -5.82 | dB |
+| psrr_min | cross_fs_cold cool=1 | -5.18 | dB |
+| psrr_min | cross_fs_hot cool=0 | -4.13 | dB |
+| psrr_min | cross_fs_hot cool=1 | -3.8 | dB |
+| psrr_min | cross_ss_cold_high_supply cool=0 | -5.5 | dB |
+| psrr_min | cross_ss_cold_high_supply cool=1 | -4.86 | dB |
 | tail12_margin | cross_ss_hot_res_low cool=0 | 0.1169 | V |
 | tail12_margin | cross_ss_hot_res_low cool=1 | 0.1224 | V |
 | tail12_margin | cross_ff_hot cool=0 | 0.1747 | V |
