@@ -51,7 +51,9 @@ Block diagram
 The core holds the diodes and their current sources, both pairs, the trim
 units and their gate drivers, the G mirror and the tails, and is drawn and
 extracted. The bias, start-up, error amplifier and pin buffers are schematic
-blocks.
+blocks. The amplifier's compensation uses res_high_po resistors, which set
+the loop's zero and gain but not Vref, so the reference itself stays
+resistorless.
 
 Pins
 ----
@@ -220,27 +222,23 @@ Code changes
 
 Supply and noise
   The table gives the supply current at typical, the rejection of supply
-  ripple at 1 kHz and the output noise from 10 Hz to 10 kHz. Above a few
-  hundred hertz Vref follows the supply more and more, and near 1 MHz it
-  carries the supply's ripple at full size or a little more. Filter the
-  supply where its ripple above 1 kHz, or clock ripple from the readout IC,
-  matters.
+  ripple at 1 kHz, at 100 kHz and at its least from 10 Hz to 10 MHz, and the
+  output noise from 10 Hz to 10 kHz. The error amplifier's first stage and
+  its compensation ride on the supply, as the core's mirror nodes do, so
+  supply ripple reaches Vref only as the loop's residual error. The
+  rejection is flat at the core's floor up to a few kilohertz, falls to its
+  least between 1 and 3 MHz, where the loop gain has run out, and recovers
+  above. Filter the supply where ripple near 1 MHz, such as clock ripple from
+  the readout IC, matters at the 20 dB level.
 
-  A supply step is passed on to Vref as well. The table below gives the
-  ``supply_step`` bench's figures from ``signoff sim signoff/logbir.toml
-  supply_step`` at each corner on commit 97f115d's circuit. The supply steps
-  between 1.62 and 1.98 V in 1 us, in the ambient range at code 16. The
-  excursion is the largest distance of Vref from its new settled value, and
-  the settling time runs from the start of the edge to within 0.1%.
+  A supply step is passed on to Vref for a few microseconds. The table below
+  gives the ``supply_step`` bench's figures at each corner, from SUPPLY_RUN.
+  The supply steps between 1.62 and 1.98 V in 1 us, in the ambient range at
+  code 16. The excursion is the largest distance of Vref from its new
+  settled value, and the settling time runs from the start of the edge to
+  within 0.1%.
 
-  ========== ========================== ========================
-  Corner     Excursion, up / down (mV)  Settling, up / down (us)
-  ========== ========================== ========================
-  tt         220.3 / 225.9              6.68 / 6.47
-  slow_cold  222.0 / 521.6              5.83 / 5.58
-  fast_hot   217.5 / 217.1              7.60 / 7.38
-  slow_hot   203.7 / 203.2              6.80 / 6.65
-  ========== ========================== ========================
+SUPPLY_TABLE
 
 Plots
 -----

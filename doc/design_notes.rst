@@ -164,10 +164,12 @@ Wire load
 Supply path
 -----------
 
-The runs in this section are ``signoff sim`` runs of the ``psrr``, ``loop``
-and ``op`` benches on the extracted core, with the amplifier changed in a
-scratch copy of the tree, unless a note says otherwise. None of these changes
-is in the design. The amplifier is the one described in the datasheet.
+The runs in this section are ``signoff sim`` runs of the ``psrr``, ``loop``,
+``op``, ``startup`` and ``supply_step`` benches on the extracted core, with
+the amplifier changed in a scratch copy of the tree, unless a note says
+otherwise. The notes from "Amplifier referred to the supply, five-transistor
+transconductor" on describe the amplifier now in the design. The earlier
+ones record attempts that are not in it.
 
 Rejection floor at low frequency
   The rejection at 10 Hz is 50.0 dB at tt, 51.3 dB at fast_hot, 53.7 dB at
@@ -237,9 +239,7 @@ Amplifier referred to the supply, degenerated transconductor
   hold lets go. Clearing the hold only when both ``nbias`` and the
   transconductor's mirror run left 615 mV. An undegenerated transconductor
   sinks enough but made the loop ring at tt. These builds are the fourth and
-  fifth recorded attempts. ``psrr_stretch``, ``psrr_100k``, ``psrr_min`` and
-  ``supply_step_excursion`` stay on the pending list at their figures with
-  the present amplifier.
+  fifth recorded attempts.
 
 M3 drain on a diode
   With M3's drain moved from the supply onto a pfet_01v8_lvt diode of about
@@ -250,6 +250,87 @@ M3 drain on a diode
   reserve of 7.64 uV/K against 20 (``trim`` bench, schematic core). Moving
   M1's drain onto the same diode as well broke the operating point at the
   slow corners. Neither change is in the design.
+
+M3 drain on a diode, re-centred
+  A second build moved M3's drains onto nine pfet_01v8_lvt units of W 1.5
+  L 20, the G mirror diode's own unit, which carry I3 at about the density
+  at which the mirror diode's four units carry I4, and narrowed M3's units
+  from W 6.67 to 6.52 to re-centre the trim. On the schematic core with the
+  amplifier of commit 97f115d, the rejection at 10 Hz rose to 53.8 dB at tt,
+  53.3 dB at fast_hot, 68.1 dB at slow_cold and 64.4 dB at slow_hot, and
+  every trim row held, with cooled reserves of 22.6 to 100.9 uV/K. The
+  model bench's fit of the input pair then missed its block by 0.06%
+  against its own bound of 0.05%, because the pair's slope factor bends
+  more with temperature once M3's drain moves with it, so the model row was
+  not measured. ``slope_mismatch`` read 7.60 uV/K against 6.67 on the
+  schematic core, against 7.02 before, the untrimmed Vref fell to 1.0548 V
+  at fast_hot in the cooled range against 1.05, and the input tail's margin
+  fell to 51.3 mV at slow_hot against 50. The build is the sixth recorded
+  attempt on the rejection floor and is not in the design, since it needs
+  the model's pair law, the layout and the mismatch margin first.
+
+Amplifier referred to the supply, five-transistor transconductor
+  The amplifier in the design keeps the supply-referred first stage of the
+  earlier builds and turns the second stage into a five-transistor
+  transconductor. A pbias-tailed pfet_01v8_lvt pair, each side degenerated
+  by 770 kOhm, compares ``amp_stage`` with the first stage's mirror node
+  ``amp_mirror``, and an nfet mirror takes the difference into the
+  follower's gate ``fgate``. Both halves come from one tail, so the gate's
+  drive is bounded alike in both directions and follows the bias current's
+  overshoot in both alike, which cured the earlier builds' pull-up. The
+  gate's load is 2 MOhm in series with 1 pF. The loop is type 2 with a zero
+  near 80 kHz, and the mirror half of the first stage carries a fast part of
+  the error that sets most of the phase margin. At the four corners it gave
+  77 to 97 deg, 25 to 28 dB at 100 kHz, at least 7.5 dB up to 10 MHz, and
+  20 to 24 mV on a 1 us supply step. The rejection at 1 kHz is then the
+  core's floor, 49.93 dB at tt. This is the seventh recorded attempt and the
+  one built.
+
+Slow tail of the PI load
+  With 0.9 MOhm and 8 pF on ``fgate``, the zero sat at 22 kHz, and the
+  10 us power-up settled only at 49.7 us at tt against 50, on a tail of
+  about 6.6 us. Lower loads with more capacitance peaked 130 to 176 mV at
+  power-up at tt. 2 MOhm and 1 pF settle it at 27 to 39 us at the corners.
+
+Windup at the fs crossing
+  At fs, 1.62 V and 85 C the 10 us power-up peaked 210 to 242 mV
+  (crossing record). After the hold clears, ``nbias`` overshoots, the
+  mirror node drops at once, while ``amp_stage`` follows slowly behind the
+  Miller capacitor, so the transconductor sees up to 0.67 V and drives
+  ``fgate`` high. Two pfet_01v8_lvt diodes of W 4 L 0.5 between
+  ``amp_stage`` and ``amp_mirror`` bound the first stage's swing and bring
+  the peak to 27 mV. Diodes of W 1 L 1 left 156 mV.
+
+Filtered or replica reference for the transconductor
+  Feeding the transconductor's reference side from ``amp_mirror`` through
+  2 MOhm with 0.5 pF to the supply, or from a replica of the balanced first
+  stage with 1 to 4 pF to the supply, was meant to slow the reference like
+  ``amp_stage``. The phase margin fell to 10 to 34 deg, because the mirror
+  node carries half of the error at full speed. Neither is in the design.
+
+Clamp across the load resistor and a late release
+  Antiparallel pfet_01v8_lvt diodes across the 2 MOhm raised the 10 us
+  power-up peak to 140 mV at tt and 299 mV at fast_hot. Clearing the hold
+  only once the start-up's timer had fallen raised it to 198 to 420 mV and
+  the settling to 54 to 94 us, since the loop then starts from Vref near
+  0.3 V with both integrators empty. Neither is in the design.
+
+Balance of ``x`` and ``d4``
+  ``x`` carries the Miller capacitor and M2's drain and ``d4`` only the G
+  mirror's gates, so above 100 kHz they follow the supply unequally. The
+  supply step moved Vref by about 40 mV at tt with nothing on ``d4``, 23 to
+  27 mV with 0.35 pF, 20 to 24 mV with 0.45 pF and 28 to 34 mV with 0.6 pF at
+  the corners, so 0.45 pF sits at the bottom of the curve. The amplifier's
+  wiring on ``x`` and ``d4`` must match within about 0.15 pF once it is
+  drawn.
+
+Slow power-up at the fs crossing
+  On the 100 us ramp Vref peaks 314 to 317 mV above its final value at fs,
+  1.62 V and -40 C, against 167 to 169 mV with the amplifier of commit
+  97f115d and 17 to 55 mV at the four corners (``startup_slow``). The hold
+  clears while the supply is still at 1.44 V and the bias overshoots, and
+  the transconductor's proportional path passes the first stage's error at
+  once. No row holds this peak yet.
 
 Bias and start-up
 -----------------

@@ -7,7 +7,9 @@ the plan added two more cases. The first cut was then reviewed as built, from
 its netlists and the waveforms of its sign-off run, which gave rows 17 to 23.
 Rows 24 to 30 record where the design departs from the specification or the
 plan, or changes it. Rows 31 and 32 come from a review of the landed design on
-cases that no bench named. Each finding below gives the failing case, its severity, the fix in the
+cases that no bench named. Row 33 comes from a review of the chosen fix for
+row 31, which read its netlist and ran its benches at the corners and the
+crossings before it went into the design. Each finding below gives the failing case, its severity, the fix in the
 design, and the bench or run that shows the fix. The figures quoted as fixes
 come from the runs named in the last column.
 
@@ -297,25 +299,49 @@ come from the runs named in the last column.
        through the G mirror, and the Miller capacitor from ``x`` to the
        ground-referred ``amp_stage`` draws a current out of ``x`` that the
        core can supply only through a Vref error.
-     - Not fixed. The rejection at 10 Hz is itself only 50.0 dB at tt, so
-       the fix needs the drains of M3 and M4 and the bias current as well as
-       a compensation referred to the supply like ``x``. A regulated rail has
-       no headroom at 1.62 V. A cancelling capacitor and four builds of an
-       amplifier referred to the supply were tried and recorded in the
-       design notes.
-       The rows stay on the pending list at their figures.
+     - The compensation is referred to the supply. A regulated or filtered
+       rail for the core and the amplifier was rejected by analysis, since
+       at 1.62 V and slow_cold the G mirror needs a Vsg of 0.90 V, ``x`` sits
+       at 0.73 V and M2 keeps 0.18 V, which leaves no room for a pass device,
+       and a rail for the amplifier alone leaves the current out of ``x``.
+       The first stage now has an nfet_01v8_lvt pair with a pfet_01v8_lvt
+       load on the supply, so ``amp_stage`` follows the supply like ``x``
+       and the Miller capacitor carries no supply current. A degenerated
+       five-transistor transconductor with a 2 MOhm and 1 pF load drives the
+       follower, and 0.45 pF on ``d4`` matches its capacitance to ``x``'s.
+       The low-frequency floor of the core is unchanged, so
+       ``psrr_stretch`` stays on the pending list, and the M3 drain diode
+       that would raise it is recorded in the design notes.
      - ``psrr`` to 10 MHz with project rows ``psrr_100k`` and ``psrr_min``,
        ``supply_step`` with project rows ``supply_step_excursion`` and
        ``supply_step_settle``, and the stretch row ``psrr_stretch``, at every
-       corner
+       corner, and ``psrr`` at every crossing in the crossing record
    * - 32
      - minor
      - The loop's phase margin was run only at the four corners. At ff,
        1.62 V, -40 C and 5 pF it reads 45.09 deg at code 0 and 45.42 deg at
        code 16, with no wiring in the amplifier.
      - The crossing record runs ``loop`` at 1 and 5 pF and ``psrr`` at every
-       crossing, beside ``op``, ``startup`` and ``range_step``. Its run of
-       2026-12-25 gives 45.42 deg at the least, at ``cross_ff_cold`` with
-       5 pF in the ambient range, so the row is met at every crossing but
-       leaves no room for the amplifier's wiring. The amplifier is unchanged.
+       crossing, beside ``op``, ``startup`` and ``range_step``. With the
+       amplifier of row 31 the least phase margin over the crossings is
+       75.45 deg, at ``cross_sf_cold`` with 5 pF in the ambient range (crossing
+       record of 2026-12-25).
      - ``make crossings`` (the crossing record)
+   * - 33
+     - serious
+     - The review of row 31's amplifier before it was built found four
+       cases. At fs, 1.62 V and 85 C the 10 us power-up peaked 210 to 242 mV,
+       because ``amp_stage`` wound up while the bias overshot. The
+       transconductor's tail runs in triode at every corner. The supply step
+       moves by about 75 mV per pF of difference between the capacitances of
+       ``x`` and ``d4``. On the 100 us ramp Vref peaked up to 318 mV at fs,
+       1.62 V and -40 C.
+     - Two pfet_01v8_lvt diodes bound the first stage's swing, and the peak
+       at fs, 1.62 V and 85 C is 27 mV. The source resistors set the
+       transconductance, so the triode tail stays, and the netlist says so.
+       The balance on ``d4`` sits at the bottom of the step's curve, with a
+       wiring budget of 0.15 pF for the drawn amplifier. The slow-ramp peak
+       is still 314 to 317 mV at that crossing, and no row holds it yet.
+     - ``startup`` at every crossing in the crossing record,
+       ``supply_step`` at every corner, ``startup_slow`` at the crossings
+       (``signoff sim crossings/logbir_crossings.toml startup_slow``)
