@@ -265,9 +265,19 @@ M3 drain on a diode, re-centred
   not measured. ``slope_mismatch`` read 7.60 uV/K against 6.67 on the
   schematic core, against 7.02 before, the untrimmed Vref fell to 1.0548 V
   at fast_hot in the cooled range against 1.05, and the input tail's margin
-  fell to 51.3 mV at slow_hot against 50. The build is the sixth recorded
-  attempt on the rejection floor and is not in the design, since it needs
-  the model's pair law, the layout and the mismatch margin first.
+  fell to 51.3 mV at slow_hot against 50. The build was then drawn, with
+  the nine units in the G mirror's rows, and the drawn core passed its DRC
+  and LVS. With the core extracted and the amplifier of this design, the
+  rejection at 1 kHz read 52.9 to 61.2 dB at the four corners, 23.0 to
+  25.6 dB at 100 kHz and at least 7.8 dB up to 10 MHz, so
+  ``psrr_stretch`` was met. A model pair law in inverse temperature, in
+  place of the cubic in temperature, brought the model bench's fit within
+  its bound at every corner on the schematic core, with ``model_agreement``
+  0.36 mV at worst. ``slope_mismatch`` read 7.99 uV/K with 40 samples
+  against 6.67, however, and 160 samples gave 8.16 uV/K against 7.67 uV/K
+  for the design's own core. The diode adds about 6% to the slope's spread,
+  and the row then misses, so the build is the sixth recorded attempt on the
+  rejection floor and is not in the design.
 
 Amplifier referred to the supply, five-transistor transconductor
   The amplifier in the design keeps the supply-referred first stage of the
@@ -323,6 +333,15 @@ Balance of ``x`` and ``d4``
   the corners, so 0.45 pF sits at the bottom of the curve. The amplifier's
   wiring on ``x`` and ``d4`` must match within about 0.15 pF once it is
   drawn.
+
+Slope spread with more samples
+  ``slope_mismatch`` meets its row with 6.52 uV/K from its 40 samples, but
+  the same bench with 160 samples at tt gave 7.67 uV/K on this design's
+  extracted core (``signoff sim signoff/logbir.toml slope_mismatch --corner
+  tt --samples 160``). The trim reserve of 20 uV/K is then 2.6 rather than
+  3 sigma of the untrimmed slope, and the row's margin comes from the draw
+  of its 40 samples. Any change to the core that reorders the devices draws
+  a new set, so this row is the first to watch.
 
 Slow power-up at the fs crossing
   On the 100 us ramp Vref peaks 314 to 317 mV above its final value at fs,

@@ -9,7 +9,8 @@ Rows 24 to 30 record where the design departs from the specification or the
 plan, or changes it. Rows 31 and 32 come from a review of the landed design on
 cases that no bench named. Row 33 comes from a review of the chosen fix for
 row 31, which read its netlist and ran its benches at the corners and the
-crossings before it went into the design. Each finding below gives the failing case, its severity, the fix in the
+crossings before it went into the design. Row 34 comes from runs made while
+the fix for the rejection floor was tried. Each finding below gives the failing case, its severity, the fix in the
 design, and the bench or run that shows the fix. The figures quoted as fixes
 come from the runs named in the last column.
 
@@ -345,3 +346,13 @@ come from the runs named in the last column.
      - ``startup`` at every crossing in the crossing record,
        ``supply_step`` at every corner, ``startup_slow`` at the crossings
        (``signoff sim crossings/logbir_crossings.toml startup_slow``)
+   * - 34
+     - serious
+     - ``slope_mismatch`` meets its row with 6.52 uV/K from 40 samples, but
+       160 samples at tt give 7.67 uV/K against 6.67, so the trim reserve of
+       20 uV/K is 2.6 sigma of the untrimmed slope. A diode on M3's drain,
+       which met ``psrr_stretch``, raised the 40-sample figure to 7.99 uV/K.
+     - Not fixed. The M3 drain diode is not in the design, and the row
+       stays met at its own 40 samples. The finding is on the pending list.
+     - ``signoff sim signoff/logbir.toml slope_mismatch --corner tt
+       --samples 160`` on this design and on the diode build
