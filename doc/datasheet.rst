@@ -222,8 +222,10 @@ Code changes
 
 Supply and noise
   The table gives the supply current at typical, the rejection of supply
-  ripple at 1 kHz, at 100 kHz and at its least from 10 Hz to 10 MHz, and the
-  output noise from 10 Hz to 10 kHz. The error amplifier's first stage and
+  ripple at 1 kHz and the output noise from 10 Hz to 10 kHz. In the same
+  sign-off run the rejection at 100 kHz is at least 25.09 dB and the least
+  rejection from 10 Hz to 10 MHz is 7.51 dB, both at slow_hot in the ambient
+  range. The error amplifier's first stage and
   its compensation ride on the supply, as the core's mirror nodes do, so
   supply ripple reaches Vref only as the loop's residual error. The
   rejection is flat at the core's floor up to a few kilohertz, falls to its
@@ -232,13 +234,22 @@ Supply and noise
   the readout IC, matters at the 20 dB level.
 
   A supply step is passed on to Vref for a few microseconds. The table below
-  gives the ``supply_step`` bench's figures at each corner, from SUPPLY_RUN.
+  gives the ``supply_step`` bench's figures at each corner. These and the
+  rejection figures above come from the sign-off run that ``.ci/run`` made on
+  a clean clone of commit 5c4a04b on 2026-12-25.
   The supply steps between 1.62 and 1.98 V in 1 us, in the ambient range at
   code 16. The excursion is the largest distance of Vref from its new
   settled value, and the settling time runs from the start of the edge to
   within 0.1%.
 
-SUPPLY_TABLE
+  ========== ========================== ========================
+  Corner     Excursion, up / down (mV)  Settling, up / down (us)
+  ========== ========================== ========================
+  tt         21.1 / 17.1                5.65 / 5.42
+  slow_cold  23.8 / 20.9                5.07 / 4.83
+  fast_hot   20.1 / 15.8                6.31 / 6.07
+  slow_hot   21.8 / 17.9                5.61 / 5.44
+  ========== ========================== ========================
 
 Plots
 -----

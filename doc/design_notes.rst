@@ -346,7 +346,8 @@ Slope spread with more samples
 Slow power-up at the fs crossing
   On the 100 us ramp Vref peaks 314 to 317 mV above its final value at fs,
   1.62 V and -40 C, against 167 to 169 mV with the amplifier of commit
-  97f115d and 17 to 55 mV at the four corners (``startup_slow``). The hold
+  97f115d and 23 to 51 mV at the four corners (``startup_slow`` in the sign-off run of
+  commit 5c4a04b). The hold
   clears while the supply is still at 1.44 V and the bias overshoots, and
   the transconductor's proportional path passes the first stage's error at
   once. No row holds this peak yet.

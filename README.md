@@ -31,60 +31,56 @@ where r = I3/I4 is set by the diode voltage difference and by W3/W4. The trim co
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 177c1fe on 2026-12-24 (signoff 1.6c), with an empty HOME, in 13.4 minutes. The tables are copied row for row from that run's `build/signoff/logbir/spec/table.md` and `build/signoff/logbir_core/spec/table.md`. In every row the core is drawn and extracted (capacitance only). The bias, start-up, amplifier and pin buffers stay schematic, which is why the status reads "on the schematic". The drawn core ended SIGNOFF PASS and the main configuration SIGNOFF OPEN, because three project rows on supply rejection miss and stand on the pending list: the rejection at 100 kHz, the least rejection up to 10 MHz and the excursion after a 1 us supply step. The stretch row for supply rejection (50 dB at 1 kHz) is missed at 45.04 dB and gates nothing. The design notes record the attempts at a fix and why none is in the design yet. All three planted faults were caught, in 94 s. The drawn core's DRC is clean in both of the kit's decks and its LVS matches. The core is 254.2 um by 237.89 um (60,412 um2). The model row compares the real-number model with the same transistors. The datasheet's characteristics table is generated from the same run.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 5c4a04b on 2026-12-25 (signoff 1.6c), with an empty HOME, in 9.7 minutes. The tables are copied row for row from that run's `build/signoff/logbir/spec/table.md` and `build/signoff/logbir_core/spec/table.md`. In every row the core is drawn and extracted (capacitance only). The bias, start-up, amplifier and pin buffers stay schematic, which is why the status reads "on the schematic". Both configurations ended SIGNOFF PASS. The stretch row for supply rejection (50 dB at 1 kHz) is missed at 49.93 dB at tt and gates nothing, and it stands on the pending list with the attempts at it, which the design notes record. All three planted faults of the main configuration were caught, in 53 s, and the drawn core's fault in 5 s. The drawn core's DRC is clean in both of the kit's decks and its LVS matches. The core is 254.2 um by 237.89 um (60,412 um2). The model row compares the real-number model with the same transistors. The datasheet's characteristics table is generated from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Vref untrimmed (mid code), settled after power-up, both ranges | at least 1.1, at most 1.3 | 1.1225 | V | tt cool=1 | 1.1225 | 1.1463 | met on the schematic |
-| Vref untrimmed (mid code), settled after power-up, both ranges | at least 1.05, at most 1.35 | 1.069 | V | fast_hot cool=1 | 1.069 | 1.1715 | met on the schematic |
-| supply current taken from a settled transient | at most 40 | 34.079 | uA | tt cool=0 | 33.416 | 34.079 | met on the schematic |
+| Vref untrimmed (mid code), settled after power-up, both ranges | at least 1.05, at most 1.35 | 1.0691 | V | fast_hot cool=1 | 1.0691 | 1.1715 | met on the schematic |
+| supply current taken from a settled transient | at most 40 | 34.345 | uA | tt cool=0 | 33.683 | 34.345 | met on the schematic |
 | 1 when bias and Vref are established after a 10 us supply ramp | at least 1 | 1 |  | tt cool=0 | 1 | 1 | met on the schematic |
-| from the start of the 10 us supply ramp to within 0.1% of the final Vref | at most 50 | 38.31 | us | slow_hot cool=1 | 25.43 | 38.31 | met on the schematic |
-| after a range change in either direction, to within 0.1% of the new Vref | at most 50 | 2.79 | us | fast_hot | 1.74 | 2.79 | met on the schematic |
-| phase margin of the core feedback loop | at least 45 | 52.24 | deg | slow_cold cload=5p cool=0 | 52.24 | 65.38 | met on the schematic |
-| largest \|dVref/dT\| within -22 to -18 C after trim | at most 60 | 3.02 | uV/K | slow_cold | 0.88 | 3.02 | met on the schematic |
-| largest \|dVref/dT\| within 38 to 42 C after trim | at most 60 | 26.64 | uV/K | slow_cold | 20.38 | 26.64 | met on the schematic |
-| Vref max minus min over -40 to 0 C after trim | at most 4 | 0.265 | mV | slow_cold | 0.1 | 0.265 | met on the schematic |
-| Vref max minus min over 0 to 85 C after trim | at most 4 | 3.334 | mV | fast_hot | 2.693 | 3.334 | met on the schematic |
-| slope_cooled_stretch | at most 30 | 3.02 | uV/K | slow_cold | 0.88 | 3.02 | met on the schematic (stretch) |
-| slope_ambient_stretch | at most 30 | 26.64 | uV/K | slow_cold | 20.38 | 26.64 | met on the schematic (stretch) |
-| untrimmed Vref at 1.62 V and -40 C, cooled range; 3 sigma within 2% of nominal | at most 0.00666 | 0.0031238 |  | tt temp=-40 vdd=1.62, sigma/mean of 40 samples | 0.0031238 | 0.0031238 | met on the schematic |
+| from the start of the 10 us supply ramp to within 0.1% of the final Vref | at most 50 | 39.19 | us | slow_cold cool=1 | 27.32 | 39.19 | met on the schematic |
+| after a range change in either direction, to within 0.1% of the new Vref | at most 50 | 4.62 | us | fast_hot | 3.8 | 4.62 | met on the schematic |
+| phase margin of the core feedback loop | at least 45 | 77.02 | deg | slow_cold cload=5p cool=0 | 77.02 | 95.83 | met on the schematic |
+| largest \|dVref/dT\| within -22 to -18 C after trim | at most 60 | 2.82 | uV/K | slow_cold | 1.06 | 2.82 | met on the schematic |
+| largest \|dVref/dT\| within 38 to 42 C after trim | at most 60 | 26.8 | uV/K | slow_cold | 20.84 | 26.8 | met on the schematic |
+| Vref max minus min over -40 to 0 C after trim | at most 4 | 0.256 | mV | slow_cold | 0.095 | 0.256 | met on the schematic |
+| Vref max minus min over 0 to 85 C after trim | at most 4 | 3.279 | mV | fast_hot | 2.687 | 3.279 | met on the schematic |
+| slope_cooled_stretch | at most 30 | 2.82 | uV/K | slow_cold | 1.06 | 2.82 | met on the schematic (stretch) |
+| slope_ambient_stretch | at most 30 | 26.8 | uV/K | slow_cold | 20.84 | 26.8 | met on the schematic (stretch) |
+| untrimmed Vref at 1.62 V and -40 C, cooled range; 3 sigma within 2% of nominal | at most 0.00666 | 0.0031243 |  | tt temp=-40 vdd=1.62, sigma/mean of 40 samples | 0.0031243 | 0.0031243 | met on the schematic |
 | every mismatch sample starts up | at least 1 | 1 |  | tt temp=-40 vdd=1.62 sample 1 | 1 | 1 | met on the schematic |
-| psrr | at least 40 | 45.04 | dB | tt cool=1 | 45.04 | 46.14 | met on the schematic |
-| psrr_stretch | at least 50 | 45.04 | dB | tt cool=1 | 45.04 | 46.14 | missed on the schematic (stretch) |
-| output noise integrated from 10 Hz to 10 kHz by .noise | at most 150 | 102.51 | uV rms | slow_hot cool=0 | 72.11 | 102.51 | met on the schematic |
-| largest \|Vref model - Vref transistors\| over each range's temperatures | at most 0.5 | 0.2652 | mV | slow_cold | 0.0778 | 0.2652 | met on the schematic |
-| largest excursion of Vref above its final value during the 10 us power-up | at most 100 | 2.97 | mV | fast_hot cool=0 | 0.07 | 2.97 | met on the schematic |
+| psrr | at least 40 | 49.93 | dB | tt cool=0 | 49.93 | 55.28 | met on the schematic |
+| psrr_stretch | at least 50 | 49.93 | dB | tt cool=0 | 49.93 | 55.28 | missed on the schematic (stretch) |
+| output noise integrated from 10 Hz to 10 kHz by .noise | at most 150 | 102.63 | uV rms | slow_hot cool=0 | 72.23 | 102.63 | met on the schematic |
+| largest \|Vref model - Vref transistors\| over each range's temperatures | at most 0.5 | 0.2638 | mV | slow_cold | 0.0957 | 0.2638 | met on the schematic |
+| largest excursion of Vref above its final value during the 10 us power-up | at most 100 | 58.38 | mV | fast_hot cool=0 | 0.11 | 58.38 | met on the schematic |
 | 1 when bias and Vref are established after a 100 us supply ramp | at least 1 | 1 |  | tt cool=0 | 1 | 1 | met on the schematic |
-| from the start of the 100 us supply ramp to within 0.1% of the final Vref, so at most 50 us after the ramp ends | at most 150 | 107.09 | us | slow_cold cool=1 | 102.68 | 107.09 | met on the schematic |
+| from the start of the 100 us supply ramp to within 0.1% of the final Vref, so at most 50 us after the ramp ends | at most 150 | 112.98 | us | slow_cold cool=1 | 101.75 | 112.98 | met on the schematic |
 | 1 when the operating point without nodesets matches a settled power-up (1 mV on Vref, 1% on the bias) | at least 1 | 1 |  | tt cool=0 | 1 | 1 | met on the schematic |
-| signed Vref step, cooled minus ambient, at code 16 | at least -35, at most -9 | -33.381 | mV | fast_hot | -33.381 | -18.509 | met on the schematic |
+| signed Vref step, cooled minus ambient, at code 16 | at least -35, at most -9 | -33.382 | mV | fast_hot | -33.382 | -18.509 | met on the schematic |
 | slope change from code 0 to 31 as a share of the PTAT slope at code 16, ambient centre | at least 6, at most 14 | 13.85 | % | fast_hot | 13.15 | 13.85 | met on the schematic |
-| slope step of code 1 against code 0 at the ambient centre | at least 2.6, at most 7.8 | 7.21 | uV/K | slow_hot | 6.97 | 7.21 | met on the schematic |
-| slope step of code 2 against code 0 at the ambient centre | at least 5.2, at most 15.6 | 14.49 | uV/K | slow_hot | 14.01 | 14.49 | met on the schematic |
-| slope step of code 4 against code 0 at the ambient centre | at least 10.4, at most 31.2 | 29.22 | uV/K | slow_hot | 28.27 | 29.22 | met on the schematic |
-| slope step of code 8 against code 0 at the ambient centre | at least 20.8, at most 62.4 | 59.45 | uV/K | slow_hot | 57.57 | 59.45 | met on the schematic |
-| slope step of code 16 against code 0 at the ambient centre | at least 41.6, at most 124.8 | 123.25 | uV/K | slow_hot | 119.64 | 123.25 | met on the schematic |
-| supply rejection at 100 kHz | at least 20 | 7.93 | dB | tt cool=1 | 7.93 | 8.5 | missed on the schematic |
-| smallest supply rejection from 10 Hz to 10 MHz | at least 6 | -5.17 | dB | slow_cold cool=0 | -5.17 | -3.39 | missed on the schematic |
-| largest distance of Vref from its new settled value after a 1 us supply step between 1.62 and 1.98 V, either direction | at most 50 | 521.56 | mV | slow_cold | 203.69 | 521.56 | missed on the schematic |
-| from the start of a 1 us supply step between 1.62 and 1.98 V to within 0.1% of the new Vref, either direction | at most 10 | 7.6 | us | fast_hot | 5.83 | 7.6 | met on the schematic |
+| slope step of code 1 against code 0 at the ambient centre | at least 2.6, at most 7.8 | 7.21 | uV/K | slow_hot | 6.98 | 7.21 | met on the schematic |
+| slope step of code 2 against code 0 at the ambient centre | at least 5.2, at most 15.6 | 14.49 | uV/K | slow_hot | 14.02 | 14.49 | met on the schematic |
+| slope step of code 4 against code 0 at the ambient centre | at least 10.4, at most 31.2 | 29.22 | uV/K | slow_hot | 28.28 | 29.22 | met on the schematic |
+| slope step of code 8 against code 0 at the ambient centre | at least 20.8, at most 62.4 | 59.44 | uV/K | slow_hot | 57.59 | 59.44 | met on the schematic |
+| slope step of code 16 against code 0 at the ambient centre | at least 41.6, at most 124.8 | 123.25 | uV/K | slow_hot | 119.7 | 123.25 | met on the schematic |
+| supply rejection at 100 kHz | at least 20 | 25.09 | dB | slow_hot cool=0 | 25.09 | 28.24 | met on the schematic |
+| smallest supply rejection from 10 Hz to 10 MHz | at least 6 | 7.51 | dB | slow_hot cool=0 | 7.51 | 11.26 | met on the schematic |
+| largest distance of Vref from its new settled value after a 1 us supply step between 1.62 and 1.98 V, either direction | at most 50 | 23.76 | mV | slow_cold | 20.145 | 23.76 | met on the schematic |
+| from the start of a 1 us supply step between 1.62 and 1.98 V to within 0.1% of the new Vref, either direction | at most 10 | 6.31 | us | fast_hot | 5.07 | 6.31 | met on the schematic |
 | logarithm of D1's current density over D2's at 27 C, from the model's diode block | at least 2.2, at most 2.45 | 2.3502 |  | slow_cold | 2.3445 | 2.3502 | met on the schematic |
 | output tail Vds minus vdsat, mid code | at least 0.05 | 0.1169 | V | slow_hot cool=0 | 0.1169 | 0.3202 | met on the schematic |
 | input tail Vds minus vdsat, mid code | at least 0.05 | 0.055 | V | slow_hot cool=0 | 0.055 | 0.2623 | met on the schematic |
-| Vref max minus min over -40 to 0 C after trim, with 0.5 mV of margin | at most 3.5 | 0.265 | mV | slow_cold | 0.1 | 0.265 | met on the schematic |
-| Vref max minus min over 0 to 85 C after trim, with 0.5 mV of margin | at most 3.5 | 3.334 | mV | fast_hot | 2.693 | 3.334 | met on the schematic |
-| smaller distance beyond the target of the slopes at codes 0 and 31, cooled centre | at least 20 | 23.06 | uV/K | fast_hot | 23.06 | 102.21 | met on the schematic |
-| smaller distance beyond the target of the slopes at codes 0 and 31, ambient centre | at least 20 | 34.61 | uV/K | fast_hot | 34.61 | 125.31 | met on the schematic |
-| untrimmed slope at code 16 within 38 to 42 C, ambient range; a third of the trim reserve | at most 6.67 | 6.5181 | uV/K | tt, sigma of 40 samples | 6.5181 | 6.5181 | met on the schematic |
-
-The drawn core alone:
+| Vref max minus min over -40 to 0 C after trim, with 0.5 mV of margin | at most 3.5 | 0.256 | mV | slow_cold | 0.095 | 0.256 | met on the schematic |
+| Vref max minus min over 0 to 85 C after trim, with 0.5 mV of margin | at most 3.5 | 3.279 | mV | fast_hot | 2.687 | 3.279 | met on the schematic |
+| smaller distance beyond the target of the slopes at codes 0 and 31, cooled centre | at least 20 | 23.21 | uV/K | fast_hot | 23.21 | 102.09 | met on the schematic |
+| smaller distance beyond the target of the slopes at codes 0 and 31, ambient centre | at least 20 | 35.12 | uV/K | fast_hot | 35.12 | 125.49 | met on the schematic |
+| untrimmed slope at code 16 within 38 to 42 C, ambient range; a third of the trim reserve | at most 6.67 | 6.5214 | uV/K | tt, sigma of 40 samples | 6.5214 | 6.5214 | met on the schematic |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vref untrimmed (mid code), settled after power-up, both ranges, with the core extracted | at least 1.05, at most 1.35 | 1.069 | V | fast_hot cool=1 | 1.069 | 1.1715 | met |
-
-![Layout of logbir_core](doc/logbir_core_layout.png)
+| Vref untrimmed (mid code), settled after power-up, both ranges, with the core extracted | at least 1.05, at most 1.35 | 1.0691 | V | fast_hot cool=1 | 1.0691 | 1.1715 | met |
 
 ## Documents
 
