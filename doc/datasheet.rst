@@ -255,15 +255,12 @@ Plots
 -----
 
 ``make plots`` draws these plots. The transistor plots come from the ``make
-plots`` run of 2026-12-24, which ran ``signoff sim signoff/logbir.toml trim
-psrr noise startup`` at the four corners on the circuit of commit dee359a,
-with the core drawn and extracted. The supply rejection plot comes from the
-``make plots`` run of 2026-12-25 on commit 2732d33, whose ``psrr`` bench
-sweeps to 10 MHz. That run's model plot failed because no ``make records``
-run had left its parameters, so the plot of Vref against code is the older
-one. The plot of Vref against code comes from
-the model, in the ``make records`` run of 2026-12-24 that ``model/record.md``
-records.
+plots`` run of 2026-12-25 on commit edab83d, which ran ``signoff sim
+signoff/logbir.toml trim psrr noise startup`` at the four corners with the
+core drawn and extracted. That run's model plot failed because no ``make
+records`` run had left its parameters, so the plot of Vref against code is
+the older one, from the model in the ``make records`` run of 2026-12-24 that
+``model/record.md`` records.
 
 .. figure:: logbir_trimmed_vref.png
    :width: 100%
