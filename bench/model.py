@@ -582,7 +582,19 @@ def transistors(folder, sweeps):
     return results
 
 
-def model(vdd):
+def supply():
+    text = ngspice.environment("SIGNOFF_VDD")
+    try:
+        vdd = float(text)
+    except ValueError:
+        vdd = math.nan
+    if not math.isfinite(vdd):
+        raise MeasureError(f"SIGNOFF_VDD is {text!r}, not a supply voltage")
+    return vdd
+
+
+def model():
+    vdd = supply()
     runner = ngspice.Runner(NGSPICE_RUNS)
     folder = runner.folder
 
@@ -649,8 +661,9 @@ def model(vdd):
     print(f"noise_model_uvrms = {model_noise * 1e6:.2f}")
 
 
-def diode_ratio(vdd):
+def diode_ratio():
     # Sweep the diode block alone and print its current density ratio
+    vdd = supply()
     runner = ngspice.Runner(DIODE_RUNS)
     block = Blocks(runner, vdd)
     block.settle(circuit="")
@@ -662,22 +675,7 @@ MODES = {"model": model, "diode_ratio": diode_ratio}
 
 
 def main(arguments=()):
-    arguments = list(arguments)
-    if len(arguments) > 1 or (arguments and arguments[0] not in MODES):
-        print(f"usage: model.py [{'|'.join(MODES)}]", file=sys.stderr)
-        return 2
-    mode = arguments[0] if arguments else "model"
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    print(f"{mode}: corner {corner}, process {os.environ.get('SIGNOFF_PROCESS', 'unknown')}, vdd {vdd:g}", flush=True)
-    try:
-        if not math.isfinite(vdd):
-            raise MeasureError("SIGNOFF_VDD is not set")
-        MODES[mode](vdd)
-    except MeasureError as error:
-        print(f"error: {mode}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return ngspice.bench_main(MODES, arguments)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -17,6 +18,24 @@ def environment(name):
     if not value:
         raise MeasureError(f"{name} is not set")
     return value
+
+
+def bench_main(modes, arguments):
+    # Run one mode of a command bench, the first by default, and turn a refused measurement into exit 1
+    arguments = list(arguments)
+    if len(arguments) > 1 or (arguments and arguments[0] not in modes):
+        print(f"usage: {Path(sys.argv[0]).name} [{'|'.join(modes)}]", file=sys.stderr)
+        return 2
+    mode = arguments[0] if arguments else next(iter(modes))
+    print(f"{mode}: corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}, "
+          f"process {os.environ.get('SIGNOFF_PROCESS', 'unknown')}, "
+          f"vdd {os.environ.get('SIGNOFF_VDD', 'unknown')}", flush=True)
+    try:
+        modes[mode]()
+    except MeasureError as error:
+        print(f"error: {mode}: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 class Runner:

@@ -1,6 +1,5 @@
 # LOGBIR trim search and trimmed temperature figures
 
-import os
 import sys
 from pathlib import Path
 
@@ -266,20 +265,7 @@ MODES = {"trim": trim, "slope_mismatch": slope_mismatch}
 
 
 def main(arguments=()):
-    arguments = list(arguments)
-    if len(arguments) > 1 or (arguments and arguments[0] not in MODES):
-        print(f"usage: trim.py [{'|'.join(MODES)}]", file=sys.stderr)
-        return 2
-    mode = arguments[0] if arguments else "trim"
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    print(f"{mode}: corner {corner}, process {os.environ.get('SIGNOFF_PROCESS', 'unknown')}, "
-          f"vdd {os.environ.get('SIGNOFF_VDD', 'unknown')}", flush=True)
-    try:
-        MODES[mode]()
-    except MeasureError as error:
-        print(f"error: {mode}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return ngspice.bench_main(MODES, arguments)
 
 
 if __name__ == "__main__":
