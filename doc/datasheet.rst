@@ -236,7 +236,8 @@ Supply and noise
   A supply step is passed on to Vref for a few microseconds. The table below
   gives the ``supply_step`` bench's figures at each corner. These and the
   rejection figures above come from the sign-off run that ``.ci/run`` made on
-  a clean clone of commit 5c4a04b on 2026-12-25.
+  a clean clone of commit 5c4a04b on 2026-12-25, with the core drawn and
+  extracted and the other blocks schematic.
   The supply steps between 1.62 and 1.98 V in 1 us, in the ambient range at
   code 16. The excursion is the largest distance of Vref from its new
   settled value, and the settling time runs from the start of the edge to

@@ -291,7 +291,7 @@ Amplifier referred to the supply, five-transistor transconductor
   gate's load is 2 MOhm in series with 1 pF. The loop is type 2 with a zero
   near 80 kHz, and the mirror half of the first stage carries a fast part of
   the error that sets most of the phase margin. At the four corners it gave
-  77 to 97 deg, 25 to 28 dB at 100 kHz, at least 7.5 dB up to 10 MHz, and
+  77 to 96 deg, 25 to 28 dB at 100 kHz, at least 7.5 dB up to 10 MHz, and
   20 to 24 mV on a 1 us supply step. The rejection at 1 kHz is then the
   core's floor, 49.93 dB at tt. This is the seventh recorded attempt and the
   one built.
@@ -309,7 +309,7 @@ Windup at the fs crossing
   Miller capacitor, so the transconductor sees up to 0.67 V and drives
   ``fgate`` high. Two pfet_01v8_lvt diodes of W 4 L 0.5 between
   ``amp_stage`` and ``amp_mirror`` bound the first stage's swing and bring
-  the peak to 27 mV. Diodes of W 1 L 1 left 156 mV.
+  the peak to 27 to 28 mV. Diodes of W 1 L 1 left 156 mV.
 
 Filtered or replica reference for the transconductor
   Feeding the transconductor's reference side from ``amp_mirror`` through

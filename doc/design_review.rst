@@ -338,7 +338,7 @@ come from the runs named in the last column.
        ``x`` and ``d4``. On the 100 us ramp Vref peaked up to 318 mV at fs,
        1.62 V and -40 C.
      - Two pfet_01v8_lvt diodes bound the first stage's swing, and the peak
-       at fs, 1.62 V and 85 C is 27 mV. The source resistors set the
+       at fs, 1.62 V and 85 C is 27 to 28 mV. The source resistors set the
        transconductance, so the triode tail stays, and the netlist says so.
        The balance on ``d4`` sits at the bottom of the step's curve, with a
        wiring budget of 0.15 pF for the drawn amplifier. The slow-ramp peak
