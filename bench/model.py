@@ -34,11 +34,23 @@ LOW, HIGH, STEP = -40.0, 85.0, 5.0
 TEMPERATURES = np.arange(LOW, HIGH + STEP / 2, STEP)
 SPLIT_CODES = (0, 1, 2, 4, 8, 16, 31)
 MID_CODE = 16
-SUPPLY_STEP = 0.09
 OUTPUT_POINTS = 8
+OUTPUT_SUPPLY_POINTS = 3
 DEGREE = 3
 PARAMETERS = "model_parameters.txt"
 SWEEPS = "model_sweeps.txt"
+
+# Run the blocks and compare the model with the transistors at the specification's supply ends
+# and its middle, besides the corner's own supply, so that the model's supply terms come from
+# blocks that carry the real supply paths
+SUPPLIES = (1.62, 1.8, 1.98)
+COMPARE_CODES = (0, MID_CODE, 31)
+MIRROR_CODES = (0, MID_CODE, 31)
+
+# Fit the input pair's slope factor, specific current, trim unit strength and supply terms at
+# each temperature, then refine their cubics together in a few steps
+PAIR_KEYS = ("pair_slope", "pair_current", "trim_strength", "pair_supply", "trim_supply")
+PAIR_REFINEMENTS = 6
 
 # Count this runner's ngspice runs: block settle, split, mirror, output, start-up, range step,
 # noise settle and noise. The whole-circuit sweeps count on a runner of their own. The diode
@@ -51,6 +63,11 @@ SPLIT_FIT = 5e-4
 OUTPUT_FIT = 50e-6
 DIODE_FIT = 20e-6
 TAIL_FIT = 5e-4
+MIRROR_FIT = 1e-3
+
+# Refuse a block sweep whose input tail moved by more than this from the corner's supply, the
+# sign of a bias that fell into another state
+BIAS_SHARE = 0.05
 MODEL_AGREEMENT = 2e-6
 NOISE_AGREEMENT = 0.25
 TOLERANCES = trim.TOLERANCES
@@ -121,12 +138,24 @@ def code_levels(code, vdd):
     return {f"vtrim{bit}": vdd * ((code >> bit) & 1) for bit in range(5)}
 
 
+def block_supplies(vdd):
+    # The corner's own supply first, then the others outward from it, so that each block sweep
+    # starts from a solution near its own
+    supplies = {round(supply, 4) for supply in SUPPLIES} | {round(vdd, 4)}
+    return sorted(supplies, key=lambda supply: (abs(supply - vdd), supply))
+
+
+def millivolts(supply):
+    return f"{supply * 1e3:.0f}"
+
+
 class Blocks:
     # Block decks on the netlist that the sign-off supplies, each biased by the real logbir_bias
 
     def __init__(self, runner, vdd):
         self.runner = runner
         self.vdd = vdd
+        self.supplies = block_supplies(vdd)
         self.core = blocks.read_core(runner.netlist)
         self.definitions = "\n".join([
             blocks.diode_block(self.core), blocks.split_block(self.core), blocks.mirror_diode(self.core),
@@ -152,23 +181,35 @@ class Blocks:
     def sweep(self):
         return f"{TOLERANCES}\nset wr_singlescale\nset wr_vecnames\n"
 
+    def supply(self, supply, code, cool=None):
+        # Move the supply and every pin source that follows it
+        control = [f"alter vsupply dc={supply:g}"]
+        control += [f"alter {source} dc={level:g}" for source, level in code_levels(code, supply).items()]
+        if cool is not None:
+            control += [f"alter vcool_buffered dc={supply * cool:g}", f"alter vcool_inverted dc={supply * (1 - cool):g}"]
+        return control
+
     def split(self):
-        # Diodes, pair split and input tail at each code, and at code 16 with the supply raised
-        print(f"blocks: diode and input pair at codes {', '.join(map(str, SPLIT_CODES))}", flush=True)
+        # Diodes, pair split and input tail at each code and supply
+        print(f"blocks: diode and input pair at codes {', '.join(map(str, SPLIT_CODES))}, "
+              f"supplies {', '.join(f'{supply:g}' for supply in self.supplies)} V", flush=True)
         control = [self.sweep()]
         columns = "v(vd1) v(vd2) i(vsense3) i(vsense4) i(vtail34) v(d4) i(vsense2)"
-        for code in SPLIT_CODES:
-            control += [f"alter {source} dc={level:g}" for source, level in code_levels(code, self.vdd).items()]
-            control += [f"dc temp {LOW:g} {HIGH:g} {STEP:g}", f"wrdata split_{code}.txt {columns}"]
-        control += [f"alter {source} dc={level:g}" for source, level in code_levels(MID_CODE, self.vdd + SUPPLY_STEP).items()]
-        control += [f"alter vsupply dc={self.vdd + SUPPLY_STEP:g}", f"dc temp {LOW:g} {HIGH:g} {STEP:g}",
-                    f"wrdata split_supply.txt {columns}"]
+        for supply in self.supplies:
+            for code in SPLIT_CODES:
+                control += self.supply(supply, code)
+                control += [f"dc temp {LOW:g} {HIGH:g} {STEP:g}", f"wrdata split_{millivolts(supply)}_{code}.txt {columns}"]
         self.deck("split", SPLIT, "\n".join(control))
-        tables = {}
         names = ["temp-sweep", "v(vd1)", "v(vd2)", "i(vsense3)", "i(vsense4)", "i(vtail34)", "v(d4)", "i(vsense2)"]
-        for key in list(SPLIT_CODES) + ["supply"]:
-            table = self.table(f"split_{key}.txt", names)
-            tables[key] = table
+        tables = {(supply, code): self.table(f"split_{millivolts(supply)}_{code}.txt", names)
+                  for supply in self.supplies for code in SPLIT_CODES}
+
+        # Refuse a supply whose bias fell into another state on the way
+        for supply in self.supplies:
+            share = tables[(supply, MID_CODE)]["i(vtail34)"] / tables[(self.vdd, MID_CODE)]["i(vtail34)"]
+            if np.max(np.abs(share - 1)) > BIAS_SHARE:
+                raise MeasureError(f"split: I_T at {supply:g} V differs from {self.vdd:g} V by "
+                                   f"{np.max(np.abs(share - 1)) * 100:.1f} %")
         return tables
 
     def diode(self):
@@ -179,8 +220,9 @@ class Blocks:
         return self.table("diode.txt", columns)
 
     def mirror(self):
-        # G mirror ratio with x held at the diode's voltage, as the amplifier holds it
-        print("blocks: G mirror in both ranges", flush=True)
+        # G mirror ratio with x held at the diode's voltage, as the amplifier holds it, at the
+        # codes that span M4's current and at each supply
+        print(f"blocks: G mirror in both ranges at codes {', '.join(map(str, MIRROR_CODES))}", flush=True)
         circuit = SPLIT.replace("xload vdd d4_load model_mirror_diode\n", "") + """* G mirror with x at d4
 xmirror vdd vss d4_load x cool_buffered cool_inverted model_mirror
 ehold x_level 0 d4 0 1
@@ -189,20 +231,23 @@ vcool_buffered cool_buffered 0 0
 vcool_inverted cool_inverted 0 {vdd}
 """
         control = [self.sweep()]
-        for cool in (0, 1):
-            control += [f"alter vcool_buffered dc={self.vdd * cool:g}", f"alter vcool_inverted dc={self.vdd * (1 - cool):g}",
-                        f"dc temp {LOW:g} {HIGH:g} {STEP:g}", f"wrdata mirror_{cool}.txt i(vx) i(vsense4)"]
+        for supply in self.supplies:
+            for code in MIRROR_CODES:
+                for cool in (0, 1):
+                    control += self.supply(supply, code, cool)
+                    control += [f"dc temp {LOW:g} {HIGH:g} {STEP:g}",
+                                f"wrdata mirror_{millivolts(supply)}_{code}_{cool}.txt i(vx) i(vsense4)"]
         self.deck("mirror", circuit, "\n".join(control))
-        ratios = {}
-        for cool in (0, 1):
-            table = self.table(f"mirror_{cool}.txt", ["temp-sweep", "i(vx)", "i(vsense4)"])
-            ratios[cool] = np.abs(table["i(vx)"]) / table["i(vsense4)"]
-        return ratios
+        return {(supply, code, cool): self.table(f"mirror_{millivolts(supply)}_{code}_{cool}.txt",
+                                                 ["temp-sweep", "i(vx)", "i(vsense4)"])
+                for supply in self.supplies for code in MIRROR_CODES for cool in (0, 1)}
 
     def output(self, ratios):
         # M1/M2 and the output tail, with I2 forced to a share 1 / (1 + r) of the tail and x held
-        # at the G mirror diode's voltage, across the pair ratios that the codes reach
-        print(f"blocks: output pair at {len(ratios)} current ratios in both ranges", flush=True)
+        # at the G mirror diode's voltage, across the pair ratios that the codes reach at the
+        # corner's supply and a few of them at the other supplies
+        print(f"blocks: output pair at {sum(len(values) for values in ratios.values())} current ratios and supplies "
+              f"in both ranges", flush=True)
         circuit = SPLIT + """* Output pair with I2 held by an ideal loop on Vref, the bench's own instrument
 xout vdd vss vref vd2 x nbias cool_inverted tail12_return model_output
 ehold x_level 0 d4 0 1
@@ -213,16 +258,19 @@ vratio ratio 0 3
 bref vref 0 v = 0.9 + 1e7*(i(vx) - i(vtail12)/(1+v(ratio)))
 """
         control = [self.sweep()]
-        for cool in (0, 1):
-            for index, ratio in enumerate(ratios):
-                control += [f"alter vcool_inverted dc={self.vdd * (1 - cool):g}", f"alter vratio dc={ratio:.6f}",
-                            f"dc temp {LOW:g} {HIGH:g} {STEP:g}",
-                            f"wrdata output_{cool}_{index}.txt v(vref) v(vd2) i(vx) i(vtail12)"]
+        names = []
+        for supply in self.supplies:
+            for cool in (0, 1):
+                for index, ratio in enumerate(ratios[supply]):
+                    name = f"output_{millivolts(supply)}_{cool}_{index}"
+                    names.append((supply, cool, name))
+                    control += self.supply(supply, MID_CODE) + [
+                        f"alter vcool_inverted dc={supply * (1 - cool):g}", f"alter vratio dc={ratio:.6f}",
+                        f"dc temp {LOW:g} {HIGH:g} {STEP:g}", f"wrdata {name}.txt v(vref) v(vd2) i(vx) i(vtail12)"]
         self.deck("output", circuit, "\n".join(control))
-        tables = {}
-        for cool in (0, 1):
-            tables[cool] = [self.table(f"output_{cool}_{index}.txt", ["temp-sweep", "v(vref)", "v(vd2)", "i(vx)", "i(vtail12)"])
-                            for index in range(len(ratios))]
+        tables = {0: [], 1: []}
+        for supply, cool, name in names:
+            tables[cool].append((supply, self.table(f"{name}.txt", ["temp-sweep", "v(vref)", "v(vd2)", "i(vx)", "i(vtail12)"])))
         return tables
 
     def table(self, name, columns):
@@ -230,6 +278,21 @@ bref vref 0 v = 0.9 + 1e7*(i(vx) - i(vtail12)/(1+v(ratio)))
         if len(table["temp-sweep"]) != len(TEMPERATURES) or np.max(np.abs(table["temp-sweep"] - TEMPERATURES)) > 1e-6:
             raise MeasureError(f"{name}: sweep does not run {LOW:g} to {HIGH:g} C in {STEP:g} C steps")
         return table
+
+
+def gauss_newton(error, start, iterations):
+    # Least squares by Gauss-Newton steps on a numerical Jacobian
+    p = np.array(start, dtype=float)
+    for _ in range(iterations):
+        e = error(p)
+        jacobian = np.empty((len(e), len(p)))
+        for k in range(len(p)):
+            q = p.copy()
+            q[k] += 1e-7 * max(1.0, abs(p[k]))
+            jacobian[:, k] = (error(q) - e) / (q[k] - p[k])
+        step, *_ = np.linalg.lstsq(jacobian, -e, rcond=None)
+        p = p + step
+    return p
 
 
 class Parameters:
@@ -241,7 +304,7 @@ class Parameters:
         self.widths = widths
 
     def diode(self, split):
-        table = split[MID_CODE]
+        table = split[(self.vdd, MID_CODE)]
         kelvin = kelvin_ratio(TEMPERATURES)
         ut = thermal_voltage(TEMPERATURES)
         vd2 = table["v(vd2)"]
@@ -261,108 +324,170 @@ class Parameters:
         if residual > DIODE_FIT:
             raise MeasureError(f"diode law misses the block by {residual * 1e6:.2f} uV")
         self.values["diode"] = list(law)
-        self.values["diode_supply"] = [float(np.mean((split["supply"]["v(vd2)"] - vd2) / SUPPLY_STEP))]
+
+        # Take D2's supply slope as a straight line through every supply that the block ran
+        supplies = sorted(supply for supply, code in split if code == MID_CODE)
+        if len(supplies) < 2:
+            raise MeasureError("diode: the split block ran at one supply, so D2 has no supply slope")
+        slopes = np.polyfit(supplies, np.array([split[(supply, MID_CODE)]["v(vd2)"] for supply in supplies]), 1)[0]
+        self.values["diode_supply"] = [float(np.mean(slopes))]
 
         # Logarithm of the diodes' current density ratio
         self.values["ratio"], self.ln_ratio = diode_logarithm(table)
 
-    def bias(self, split):
-        total = split[MID_CODE]["i(vtail34)"]
-        self.values["bias"] = fit_cubic(np.log(kelvin_ratio(TEMPERATURES)), np.log(total))
-        supply = split["supply"]["i(vtail34)"]
-        self.values["bias_supply"] = [float(np.mean((supply / total - 1) / SUPPLY_STEP))]
-        print(f"bias: I_T {total[0] * 1e6:.4f} uA at {LOW:g} C, {float(np.interp(27, TEMPERATURES, total)) * 1e6:.4f} uA "
-              f"at 27 C, {total[-1] * 1e6:.4f} uA at {HIGH:g} C, power law {self.values['bias'][1]:.4f}, "
-              f"supply {self.values['bias_supply'][0] * 100:.3f} %/V", flush=True)
+    def pair_on_current(self, fitted, delta, code, difference, current4):
+        # M3/M4 split from M4's own current, the form that the fits use. The supply terms move
+        # M3 and the trim units against M4's fixed units, whose drains sit at other voltages.
+        three, four, unit = self.widths["pair"]
+        slope, specific, strength, pair_supply, trim_supply = fitted
+        width4 = four + strength * (1 + trim_supply * delta) * unit * (31 - code)
+        level4 = current4 / (np.exp(specific) * width4)
+        return three * (1 + pair_supply * delta) * inversion(pinch(level4) + difference / slope) / (width4 * level4)
 
     def pair(self, split):
-        # Fit the EKV split, with the slope factor n, the specific current per width and the
-        # trim units' strength per width against the fixed units, at each temperature
-        three, four, unit = self.widths["pair"]
-        codes = np.array(SPLIT_CODES)
+        # Fit the EKV split, with the slope factor n, the specific current per width, the trim
+        # units' strength per width against the fixed units, and the supply terms, at each
+        # temperature, then refine the cubics of all five over every temperature at once
+        points = []
+        for supply, code in sorted(split):
+            table = split[(supply, code)]
+            points.append((supply - self.vdd, code, (table["v(vd1)"] - table["v(vd2)"]) / thermal_voltage(TEMPERATURES),
+                           table["i(vsense4)"], table["i(vsense3)"] / table["i(vsense4)"]))
+        deltas, codes, differences, currents, ratios = (np.array(column) for column in zip(*points))
+
         fitted = []
-        for index, celsius in enumerate(TEMPERATURES):
-            ut = float(thermal_voltage(celsius))
-            difference = np.array([(split[code]["v(vd1)"][index] - split[code]["v(vd2)"][index]) / ut for code in codes])
-            current4 = np.array([split[code]["i(vsense4)"][index] for code in codes])
-            ratio = np.array([split[code]["i(vsense3)"][index] / split[code]["i(vsense4)"][index] for code in codes])
-
+        for index in range(len(TEMPERATURES)):
             def error(p):
-                width4 = four + p[2] * unit * (31 - codes)
-                level4 = current4 / (math.exp(p[1]) * width4)
-                v4 = pinch(level4)
-                return np.log(three * inversion(v4 + difference / p[0]) / (width4 * inversion(v4)) / ratio)
-
-            p = np.array(fitted[-1] if fitted else [1.2, -17.5, 0.7])
-            for _ in range(60):
-                e = error(p)
-                jacobian = np.empty((len(codes), 3))
-                for k in range(3):
-                    q = p.copy()
-                    q[k] += 1e-6
-                    jacobian[:, k] = (error(q) - e) / 1e-6
-                step, *_ = np.linalg.lstsq(jacobian, -e, rcond=None)
-                p = p + step
-            fitted.append(p)
+                return np.log(self.pair_on_current(p, deltas, codes, differences[:, index], currents[:, index])
+                              / ratios[:, index])
+            fitted.append(gauss_newton(error, fitted[-1] if fitted else [1.2, -17.5, 0.7, 0.0, 0.0], 60))
         fitted = np.array(fitted)
         t = scaled(TEMPERATURES)
-        self.values["pair_slope"] = fit_cubic(t, fitted[:, 0])
-        self.values["pair_current"] = fit_cubic(t, fitted[:, 1])
-        self.values["trim_strength"] = fit_cubic(t, fitted[:, 2])
+        start = np.concatenate([fit_cubic(t, fitted[:, key]) for key in range(len(PAIR_KEYS))])
+
+        def error(coefficients):
+            laws = [cubic(coefficients[key * (DEGREE + 1):(key + 1) * (DEGREE + 1)], t) for key in range(len(PAIR_KEYS))]
+            return np.concatenate([np.log(self.pair_on_current(laws, delta, code, difference, current) / ratio)
+                                   for delta, code, difference, current, ratio in points])
+
+        coefficients = gauss_newton(error, start, PAIR_REFINEMENTS)
+        for key, name in enumerate(PAIR_KEYS):
+            self.values[name] = list(coefficients[key * (DEGREE + 1):(key + 1) * (DEGREE + 1)])
+        three, four, unit = self.widths["pair"]
         self.values["width"] = [three, four, unit, self.widths["first"], self.widths["second"]]
         print(f"pair: slope factor {fitted[0, 0]:.4f} to {fitted[-1, 0]:.4f}, trim unit strength "
-              f"{fitted[0, 2]:.4f} to {fitted[-1, 2]:.4f}", flush=True)
+              f"{fitted[0, 2]:.4f} to {fitted[-1, 2]:.4f}, M3 {fitted[0, 3] * 100:+.3f} to {fitted[-1, 3] * 100:+.3f} %/V "
+              f"and trim units {fitted[0, 4] * 100:+.3f} to {fitted[-1, 4] * 100:+.3f} %/V against M4", flush=True)
 
-        # Check the fitted split against the block at every code and temperature
-        worst = 0.0
-        for code in SPLIT_CODES:
-            ratio = split[code]["i(vsense3)"] / split[code]["i(vsense4)"]
-            model = self.pair_ratio(TEMPERATURES, self.vdd, code)
-            worst = max(worst, float(np.max(np.abs(model / ratio - 1))))
-        print(f"pair: largest split error {worst * 100:.4f} %", flush=True)
-        if worst > SPLIT_FIT:
-            raise MeasureError(f"pair split misses the block by {worst * 100:.4f} %")
+    def bias(self, split):
+        # Fit the input tail's current I_T over temperature, supply and its drain cs34, which sits
+        # UT v4 below M4's pinch-off voltage and so moves with the code
+        t = scaled(TEMPERATURES)
+        logarithm = np.log(kelvin_ratio(TEMPERATURES))
+        ut = thermal_voltage(TEMPERATURES)
+        laws = [cubic(self.values[name], t) for name in PAIR_KEYS]
+        three, four, unit = self.widths["pair"]
+        designs, targets = [], []
+        for (supply, code), table in sorted(split.items()):
+            delta = supply - self.vdd
+            width4 = four + laws[2] * (1 + laws[4] * delta) * unit * (31 - code)
+            drain = ut * pinch(table["i(vsense4)"] / (np.exp(laws[1]) * width4))
+            designs.append(np.vstack([logarithm ** power for power in range(DEGREE + 1)] + [np.full_like(t, delta)]
+                                     + [t ** power * drain for power in range(DEGREE + 1)]
+                                     + [t ** power * drain ** 2 for power in range(DEGREE + 1)]).T)
+            targets.append(np.log(table["i(vtail34)"]))
+        coefficients, *_ = np.linalg.lstsq(np.vstack(designs), np.concatenate(targets), rcond=None)
+        size = DEGREE + 1
+        self.values["bias"] = list(coefficients[:size])
+        self.values["bias_supply"] = [float(coefficients[size])]
+        self.values["bias_drain"] = list(coefficients[size + 1:2 * size + 1])
+        self.values["bias_drain_square"] = list(coefficients[2 * size + 1:])
+        total = split[(self.vdd, MID_CODE)]["i(vtail34)"]
+        print(f"bias: I_T {total[0] * 1e6:.4f} uA at {LOW:g} C, {float(np.interp(27, TEMPERATURES, total)) * 1e6:.4f} uA "
+              f"at 27 C, {total[-1] * 1e6:.4f} uA at {HIGH:g} C, supply {self.values['bias_supply'][0] * 100:.3f} %/V",
+              flush=True)
 
-    def mirror(self, ratios):
-        # The range unit's off switches leak at the hot end, so G is a law of temperature
+        # Check the split and I_T that the model solves against the block at every code and supply
+        worst_split, worst_tail = 0.0, 0.0
+        for (supply, code), table in split.items():
+            model_split, current4 = self.input_pair(TEMPERATURES, supply, code)
+            worst_split = max(worst_split, float(np.max(np.abs(model_split / (table["i(vsense3)"] / table["i(vsense4)"]) - 1))))
+            total = current4 * (1 + model_split)
+            worst_tail = max(worst_tail, float(np.max(np.abs(total / table["i(vtail34)"] - 1))))
+        print(f"pair: largest split error {worst_split * 100:.4f} %, largest I_T error {worst_tail * 100:.4f} %", flush=True)
+        if worst_split > SPLIT_FIT:
+            raise MeasureError(f"pair split misses the block by {worst_split * 100:.4f} %")
+        if worst_tail > TAIL_FIT:
+            raise MeasureError(f"input tail fit misses the block by {worst_tail * 100:.4f} %")
+
+    def mirror(self, tables):
+        # G against temperature and M4's current, which the code and the supply move. The wide
+        # units' current per width follows the inversion level, and the range unit's off switches
+        # leak at the hot end.
+        t = scaled(TEMPERATURES)
+        powers = [t ** power for power in range(DEGREE + 1)]
         for cool, name in ((0, "ambient"), (1, "cooled")):
-            self.values[f"mirror_{name}"] = fit_cubic(scaled(TEMPERATURES), ratios[cool])
-            print(f"mirror: G {name} {ratios[cool][0]:.5f} at {LOW:g} C, {ratios[cool][-1]:.5f} at {HIGH:g} C", flush=True)
+            ratios, designs = [], []
+            for (supply, code, range_cool), table in sorted(tables.items()):
+                if range_cool != cool:
+                    continue
+                ratios.append(np.abs(table["i(vx)"]) / table["i(vsense4)"])
+                level = np.log(MICRO * table["i(vsense4)"])
+                designs.append(np.vstack(powers + [power * level for power in powers]).T)
+            ratios = np.concatenate(ratios)
+            design = np.vstack(designs)
+            coefficients, *_ = np.linalg.lstsq(design, ratios, rcond=None)
+            self.values[f"mirror_{name}"] = list(coefficients[:DEGREE + 1])
+            self.values[f"mirror_level_{name}"] = list(coefficients[DEGREE + 1:])
+            worst = float(np.max(np.abs(design @ coefficients / ratios - 1)))
+            own = np.abs(tables[(self.vdd, MID_CODE, cool)]["i(vx)"]) / tables[(self.vdd, MID_CODE, cool)]["i(vsense4)"]
+            print(f"mirror: G {name} {own[0]:.5f} at {LOW:g} C, {own[-1]:.5f} at {HIGH:g} C at code {MID_CODE}, "
+                  f"largest fit error {worst * 100:.4f} %", flush=True)
+            if worst > MIRROR_FIT:
+                raise MeasureError(f"G mirror fit misses the block by {worst * 100:.4f} % in the {name} range")
+        self.mirror_mid = {cool: float(np.interp(27, TEMPERATURES, np.abs(tables[(self.vdd, MID_CODE, cool)]["i(vx)"])
+                                                 / tables[(self.vdd, MID_CODE, cool)]["i(vsense4)"]))
+                           for cool in (0, 1)}
 
     def output(self, tables):
-        # Fit the pair's difference and the output tail's current over every temperature and
-        # current ratio at once, each coefficient a cubic in temperature
+        # Fit the pair's difference and the output tail's current over every temperature, current
+        # ratio and supply at once, each coefficient a cubic in temperature
         first, second = self.widths["first"], self.widths["second"]
         for cool, name in ((0, "ambient"), (1, "cooled")):
-            t, difference, density1, density2, tail = [], [], [], [], []
-            for table in tables[cool]:
+            t, delta, difference, density1, density2, tail = [], [], [], [], [], []
+            for supply, table in tables[cool]:
                 current2 = table["i(vx)"]
                 t.append(scaled(TEMPERATURES))
+                delta.append(np.full(len(TEMPERATURES), supply - self.vdd))
                 difference.append(table["v(vref)"] - table["v(vd2)"])
                 density1.append(MICRO * (table["i(vtail12)"] - current2) / first)
                 density2.append(MICRO * current2 / second)
                 tail.append(table["i(vtail12)"])
-            t, difference, density1, density2, tail = (np.concatenate(column) for column in (t, difference, density1, density2, tail))
+            t, delta, difference, density1, density2, tail = (
+                np.concatenate(column) for column in (t, delta, difference, density1, density2, tail))
             powers = [t ** power for power in range(DEGREE + 1)]
 
-            # Square law, mobility reduction and moderate inversion of M1 against M2
-            terms = [np.ones_like(t), np.sqrt(density1) - np.sqrt(density2), density1 - density2, np.log(density1 / density2)]
-            design = np.vstack([power * term for term in terms for power in powers]).T
+            # Square law, mobility reduction and moderate inversion of M1 against M2, and M1's
+            # drain on the supply
+            terms = [np.ones_like(t), np.sqrt(density1) - np.sqrt(density2), density1 - density2,
+                     np.log(density1 / density2), delta]
+            design = np.vstack([power * term for term in terms for power in powers] + [delta ** 2]).T
             coefficients, *_ = np.linalg.lstsq(design, difference, rcond=None)
-            for index, key in enumerate(("offset", "square", "mobility", "moderate")):
+            for index, key in enumerate(("offset", "square", "mobility", "moderate", "drain")):
                 self.values[f"{key}_{name}"] = list(coefficients[index * (DEGREE + 1):(index + 1) * (DEGREE + 1)])
+            self.values[f"drain_square_{name}"] = [float(coefficients[-1])]
 
-            # Output tail current against M2's current density, which sets cs12
-            terms = [np.ones_like(t), np.log(density2), np.sqrt(density2)]
+            # Output tail current against M2's current density, which sets cs12, and the supply
+            terms = [np.ones_like(t), np.log(density2), np.sqrt(density2), delta]
             design = np.vstack([power * term for term in terms for power in powers]).T
             coefficients, *_ = np.linalg.lstsq(design / tail[:, None], np.ones_like(tail), rcond=None)
-            for index, key in enumerate(("tail", "tail_slope", "tail_root")):
+            for index, key in enumerate(("tail", "tail_slope", "tail_root", "tail_supply")):
                 self.values[f"{key}_{name}"] = list(coefficients[index * (DEGREE + 1):(index + 1) * (DEGREE + 1)])
 
             # Check the fitted stage against the block
-            model_tail = self.tail_current(celsius_of(t), self.vdd, cool, density2)
+            model_tail = self.tail_current(celsius_of(t), self.vdd + delta, cool, density2)
             worst_tail = float(np.max(np.abs(model_tail / tail - 1)))
-            model = self.pair_difference(celsius_of(t), cool, density1, density2)
+            model = self.pair_difference(celsius_of(t), self.vdd + delta, cool, density1, density2)
             worst_difference = float(np.max(np.abs(model - difference)))
             print(f"output: {name} square-law factor {cubic(self.values['square_' + name], scaled(LOW)):.5f} to "
                   f"{cubic(self.values['square_' + name], scaled(HIGH)):.5f} V per square root of uA/um, "
@@ -382,38 +507,50 @@ class Parameters:
 
     # The model's equations, written again here to check the fits and the Verilog
 
-    def bias_current(self, celsius, vdd):
-        return np.exp(cubic(self.values["bias"], np.log(kelvin_ratio(celsius)))) * (1 + self.values["bias_supply"][0] * (vdd - self.vdd))
-
-    def pair_ratio(self, celsius, vdd, code):
+    def input_pair(self, celsius, vdd, code):
+        # Solve the split r = I3/I4 and I_T together, since M4's inversion level depends on
+        # I4 = I_T / (1 + r) and I_T on cs34
         t = scaled(celsius)
+        delta = vdd - self.vdd
         three, four, unit = self.values["width"][:3]
+        ut = thermal_voltage(celsius)
         slope = cubic(self.values["pair_slope"], t)
         specific = np.exp(cubic(self.values["pair_current"], t))
-        width4 = four + cubic(self.values["trim_strength"], t) * unit * (31 - code)
-        total = self.bias_current(celsius, vdd)
-        difference = thermal_voltage(celsius) * cubic(self.values["ratio"], t)
-        split = three / width4
+        width3 = three * (1 + cubic(self.values["pair_supply"], t) * delta)
+        width4 = four + cubic(self.values["trim_strength"], t) * (1 + cubic(self.values["trim_supply"], t) * delta) * unit * (31 - code)
+        difference = ut * cubic(self.values["ratio"], t)
+        bias = np.exp(cubic(self.values["bias"], np.log(kelvin_ratio(celsius))) + self.values["bias_supply"][0] * delta)
+        drain, drain_square = cubic(self.values["bias_drain"], t), cubic(self.values["bias_drain_square"], t)
+        split = width3 / width4
+        total = bias
         for _ in range(60):
             level4 = total / (1 + split) / (specific * width4)
             v4 = pinch(level4)
-            split = three * inversion(v4 + difference / (slope * thermal_voltage(celsius))) / (width4 * level4)
-        return split
+            split = width3 * inversion(v4 + difference / (slope * ut)) / (width4 * level4)
+            total = bias * np.exp(drain * ut * v4 + drain_square * (ut * v4) ** 2)
+        return split, total / (1 + split)
+
+    def mirror_ratio(self, celsius, cool, current4):
+        name = ("ambient", "cooled")[cool]
+        t = scaled(celsius)
+        return cubic(self.values[f"mirror_{name}"], t) + cubic(self.values[f"mirror_level_{name}"], t) * np.log(MICRO * current4)
 
     def tail_current(self, celsius, vdd, cool, density2):
         name = ("ambient", "cooled")[cool]
         t = scaled(celsius)
-        return ((cubic(self.values[f"tail_{name}"], t) + cubic(self.values[f"tail_slope_{name}"], t) * np.log(density2)
-                 + cubic(self.values[f"tail_root_{name}"], t) * np.sqrt(density2))
-                * (1 + self.values["bias_supply"][0] * (vdd - self.vdd)))
+        return (cubic(self.values[f"tail_{name}"], t) + cubic(self.values[f"tail_slope_{name}"], t) * np.log(density2)
+                + cubic(self.values[f"tail_root_{name}"], t) * np.sqrt(density2)
+                + cubic(self.values[f"tail_supply_{name}"], t) * (vdd - self.vdd))
 
-    def pair_difference(self, celsius, cool, density1, density2):
+    def pair_difference(self, celsius, vdd, cool, density1, density2):
         name = ("ambient", "cooled")[cool]
         t = scaled(celsius)
+        delta = vdd - self.vdd
         return (cubic(self.values[f"offset_{name}"], t)
                 + cubic(self.values[f"square_{name}"], t) * (np.sqrt(density1) - np.sqrt(density2))
                 + cubic(self.values[f"mobility_{name}"], t) * (density1 - density2)
-                + cubic(self.values[f"moderate_{name}"], t) * np.log(density1 / density2))
+                + cubic(self.values[f"moderate_{name}"], t) * np.log(density1 / density2)
+                + cubic(self.values[f"drain_{name}"], t) * delta + self.values[f"drain_square_{name}"][0] * delta ** 2)
 
     def vref(self, celsius, vdd, cool, code):
         celsius = np.asarray(celsius, dtype=float)
@@ -422,12 +559,11 @@ class Parameters:
         vd2 = (law[0] * (1 - kelvin) + law[1] * kelvin - law[2] * thermal_voltage(celsius) * np.log(kelvin)
                + thermal_voltage(celsius) * cubic(self.values["diode_current"], np.log(kelvin))
                + self.values["diode_supply"][0] * (vdd - self.vdd))
-        split = self.pair_ratio(celsius, vdd, code)
-        mirror = cubic(self.values[f"mirror_{('ambient', 'cooled')[cool]}"], scaled(celsius))
-        current2 = mirror * self.bias_current(celsius, vdd) / (1 + split)
+        split, current4 = self.input_pair(celsius, vdd, code)
+        current2 = self.mirror_ratio(celsius, cool, current4) * current4
         density2 = MICRO * current2 / self.widths["second"]
         density1 = MICRO * (self.tail_current(celsius, vdd, cool, density2) - current2) / self.widths["first"]
-        return vd2 + self.pair_difference(celsius, cool, density1, density2)
+        return vd2 + self.pair_difference(celsius, vdd, cool, density1, density2)
 
     def write(self, path):
         lines = []
@@ -445,12 +581,16 @@ def celsius_of(t):
     return 27.0 + 100.0 * np.asarray(t)
 
 
-def output_ratios(split):
-    # Span the pair ratios of codes 0 to 31 over the whole temperature range, with a margin
-    ratios = [split[code]["i(vsense3)"] / split[code]["i(vsense4)"] for code in (0, 31)]
-    low = 0.85 * float(np.min(ratios[0]))
-    high = 1.2 * float(np.max(ratios[1]))
-    return list(np.geomspace(low, high, OUTPUT_POINTS))
+def output_ratios(split, vdd):
+    # Span the pair ratios of codes 0 to 31 over the whole temperature range and every supply,
+    # with a margin, densely at the corner's supply and thinly at the others
+    low = 0.85 * min(float(np.min(table["i(vsense3)"] / table["i(vsense4)"]))
+                     for (supply, code), table in split.items() if code == 0)
+    high = 1.2 * max(float(np.max(table["i(vsense3)"] / table["i(vsense4)"]))
+                     for (supply, code), table in split.items() if code == 31)
+    supplies = sorted({supply for supply, code in split})
+    return {supply: list(np.geomspace(low, high, OUTPUT_POINTS if supply == vdd else OUTPUT_SUPPLY_POINTS))
+            for supply in supplies}
 
 
 def quiet(function, *arguments):
@@ -513,7 +653,7 @@ def band_noise(samples, step, low=10.0, high=10e3):
     return math.sqrt(np.sum(spectrum[band]) * (frequency[1] - frequency[0]))
 
 
-def run_model(folder, parameters):
+def run_model(folder, parameters, supplies):
     # Compile the model and its bench in Icarus Verilog and run it
     print("model: Icarus Verilog", flush=True)
     image = folder / "model.vvp"
@@ -529,19 +669,20 @@ def run_model(folder, parameters):
             print(f"  {line}", flush=True)
         if result.returncode != 0:
             raise MeasureError(f"{command[0]} failed (exit {result.returncode})")
-    return read_sweeps(folder / SWEEPS)
+    return read_sweeps(folder / SWEEPS, supplies)
 
 
-def read_sweeps(path):
+def read_sweeps(path, supplies):
+    # Read the model bench's sweeps, keyed by label, range, code and supply
     if not path.is_file():
         raise MeasureError(f"{path.name}: file missing")
     sweeps, codes, noise_samples, counts = {}, {}, [], {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
         try:
-            if words[0] == "sweep" and len(words) == 6:
-                key = (words[1], int(words[2]), int(words[3]))
-                sweeps.setdefault(key, []).append((float(words[4]), float(words[5])))
+            if words[0] == "sweep" and len(words) == 7:
+                key = (words[1], int(words[2]), int(words[3]), round(float(words[4]), 4))
+                sweeps.setdefault(key, []).append((float(words[5]), float(words[6])))
             elif words[0] == "code" and len(words) == 3:
                 codes[int(words[1])] = int(words[2])
             elif words[0] == "noise" and len(words) == 2:
@@ -557,28 +698,47 @@ def read_sweeps(path):
     for key in ("checks", "failures"):
         if key not in counts:
             raise MeasureError(f"{path.name}: no {key} count, so the model bench did not finish")
-    if set(codes) != {0, 1} or len(sweeps) != 4:
-        raise MeasureError(f"{path.name}: expected a code and two sweeps per range, found {len(codes)} codes and {len(sweeps)} sweeps")
+    if set(codes) != {0, 1}:
+        raise MeasureError(f"{path.name}: expected a trimmed code for each range, found {len(codes)}")
+
+    # Refuse a missing or extra sweep, so that no code or supply drops out of the comparison
+    expected = {("fixed", cool, code, supply) for cool in (0, 1) for code in COMPARE_CODES for supply in supplies}
+    expected |= {("trimmed", cool, codes[cool], supply) for cool in (0, 1) for supply in supplies}
+    if set(sweeps) != expected:
+        missing = sorted(expected - set(sweeps))
+        extra = sorted(set(sweeps) - expected)
+        raise MeasureError(f"{path.name}: sweeps differ from the comparison's codes and supplies "
+                           f"(missing {missing[:3]}, extra {extra[:3]})")
     return sweeps, codes, np.array(noise_samples), counts
 
 
-def transistors(folder, sweeps):
-    # Sweep the whole circuit at each range's codes and temperatures
-    runner = trim.Runner(limit=2 * len(sweeps))
+def circuit_cases(sweeps):
+    # Name each range, code and supply once, with its temperatures, where the trimmed code is
+    # also a fixed one
+    cases = {}
+    for (label, cool, code, supply), points in sweeps.items():
+        cases.setdefault((cool, code, supply), [point[0] for point in points])
+    return cases
+
+
+def transistors(sweeps):
+    # Sweep the whole circuit once at each range, code and supply that the model's sweeps name
+    cases = circuit_cases(sweeps)
+    runner = trim.Runner(limit=2 * len(cases))
     results = {}
-    for (label, cool, code), points in sorted(sweeps.items()):
+    for (cool, code, supply), temperatures in sorted(cases.items()):
         range_name = "cooled" if cool else "ambient"
-        temperatures = [point[0] for point in points]
         step = temperatures[1] - temperatures[0]
-        name = f"circuit_{range_name}_{label}"
-        print(f"transistors: {range_name} range at code {code}, {temperatures[0]:g} to {temperatures[-1]:g} C", flush=True)
-        runner.run(name, trim.code_params(cool, code),
+        name = f"circuit_{range_name}_{code}_{millivolts(supply)}"
+        print(f"transistors: {range_name} range at code {code} and {supply:g} V, {temperatures[0]:g} to "
+              f"{temperatures[-1]:g} C", flush=True)
+        runner.run(name, trim.code_params(cool, code, supply),
                    f"{TOLERANCES}\ndc temp {temperatures[0]:g} {temperatures[-1]:g} {step:g}\nwrdata {name}.txt ref",
                    settle_at=temperatures[0])
         table = runner.table(f"{name}.txt", ["temp-sweep", "ref"])
-        if len(table["ref"]) != len(points) or np.max(np.abs(table["temp-sweep"] - temperatures)) > 1e-6:
+        if len(table["ref"]) != len(temperatures) or np.max(np.abs(table["temp-sweep"] - temperatures)) > 1e-6:
             raise MeasureError(f"{name}.txt: sweep points differ from the model's")
-        results[(label, cool, code)] = table["ref"]
+        results[(cool, code, supply)] = table["ref"]
     return results
 
 
@@ -590,7 +750,7 @@ def supply():
         vdd = math.nan
     if not math.isfinite(vdd):
         raise MeasureError(f"SIGNOFF_VDD is {text!r}, not a supply voltage")
-    return vdd
+    return round(vdd, 4)
 
 
 def model():
@@ -605,15 +765,15 @@ def model():
     widths = {"pair": blocks.pair_widths(core), "first": first, "second": second}
     block.settle()
     split = block.split()
-    ratios = block.mirror()
-    output = block.output(output_ratios(split))
+    mirror = block.mirror()
+    output = block.output(output_ratios(split, vdd))
 
     # Derive the parameters
     parameters = Parameters(vdd, widths)
     parameters.diode(split)
-    parameters.bias(split)
     parameters.pair(split)
-    parameters.mirror(ratios)
+    parameters.bias(split)
+    parameters.mirror(mirror)
     parameters.output(output)
     parameters.timing(*timing(runner))
     white, flicker, circuit_noise = noise(runner)
@@ -621,15 +781,16 @@ def model():
     parameters.write(folder / PARAMETERS)
 
     # Run the model and hold it to its own equations
-    sweeps, codes, noise_samples, counts = run_model(folder, folder / PARAMETERS)
+    sweeps, codes, noise_samples, counts = run_model(folder, folder / PARAMETERS, block.supplies)
     print(f"model: {counts['checks']} checks, {counts['failures']} failures", flush=True)
     if counts["failures"]:
         raise MeasureError(f"the model bench counted {counts['failures']} failures")
     worst_equation = 0.0
-    for (label, cool, code), points in sweeps.items():
+    for (label, cool, code, supply_level), points in sweeps.items():
         temperatures = np.array([point[0] for point in points])
         modelled = np.array([point[1] for point in points])
-        worst_equation = max(worst_equation, float(np.max(np.abs(modelled - parameters.vref(temperatures, vdd, cool, code)))))
+        worst_equation = max(worst_equation, float(np.max(np.abs(
+            modelled - parameters.vref(temperatures, supply_level, cool, code)))))
     print(f"model: Verilog against the equations here, largest difference {worst_equation * 1e6:.3f} uV", flush=True)
     if worst_equation > MODEL_AGREEMENT:
         raise MeasureError(f"the Verilog and the equations differ by {worst_equation * 1e6:.3f} uV")
@@ -638,24 +799,29 @@ def model():
     if abs(model_noise / circuit_noise - 1) > NOISE_AGREEMENT:
         raise MeasureError("the model's noise record misses the transistor density")
 
-    # Compare with the whole circuit
-    circuit = transistors(folder, sweeps)
-    error = 0.0
-    for key, points in sorted(sweeps.items()):
-        label, cool, code = key
+    # Compare with the whole circuit at every range, code and supply
+    circuit = transistors(sweeps)
+    error, worst = 0.0, None
+    for (label, cool, code, supply_level), points in sorted(sweeps.items()):
+        temperatures = [point[0] for point in points]
         modelled = np.array([point[1] for point in points])
-        difference = modelled - circuit[key]
-        error = max(error, float(np.max(np.abs(difference))))
-        print(f"compare: {'cooled' if cool else 'ambient'} range, code {code} ({label}): largest difference "
-              f"{np.max(np.abs(difference)) * 1e3:.4f} mV, {' '.join(f'{value * 1e3:+.3f}' for value in difference)}", flush=True)
+        difference = modelled - circuit[(cool, code, supply_level)]
+        index = int(np.argmax(np.abs(difference)))
+        if abs(difference[index]) > error:
+            error = abs(float(difference[index]))
+            worst = f"{'cooled' if cool else 'ambient'} range, code {code}, {supply_level:g} V, {temperatures[index]:g} C"
+        print(f"compare: {'cooled' if cool else 'ambient'} range, code {code} ({label}), {supply_level:g} V: largest "
+              f"difference {np.max(np.abs(difference)) * 1e3:.4f} mV, "
+              f"{' '.join(f'{value * 1e3:+.3f}' for value in difference)}", flush=True)
+    print(f"compare: largest difference {error * 1e3:.4f} mV in the {worst}", flush=True)
 
     # Print the figures
     print(f"error_mv = {error * 1e3:.4f}")
     print(f"code_ambient = {codes[0]}")
     print(f"code_cooled = {codes[1]}")
     print(f"ln_ratio = {parameters.ln_ratio:.4f}")
-    print(f"mirror_ambient = {cubic(parameters.values['mirror_ambient'], 0.0):.5f}")
-    print(f"mirror_cooled = {cubic(parameters.values['mirror_cooled'], 0.0):.5f}")
+    print(f"mirror_ambient = {parameters.mirror_mid[0]:.5f}")
+    print(f"mirror_cooled = {parameters.mirror_mid[1]:.5f}")
     print(f"settle_powerup_us = {parameters.values['settle'][0]:.2f}")
     print(f"settle_range_us = {parameters.values['settle'][1]:.2f}")
     print(f"noise_model_uvrms = {model_noise * 1e6:.2f}")

@@ -46,7 +46,7 @@ FIT_DEGREE = {"box": 6, "window": 2}
 
 CIRCUIT = """
 * Supply ramp
-vsupply vdd 0 dc {{vdd}} pwl(0 0 10u {{vdd}})
+vsupply vdd 0 dc {{supply}} pwl(0 0 10u {{supply}})
 vground vss 0 0
 
 * Device under test, loaded by its next stage
@@ -57,7 +57,7 @@ xload ref vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 * Pin drivers, kit inverters of standard-cell size
 {drivers}"""
 
-DRIVER = """v{pin}_in {pin}_in vss pwl(0 {{vdd*(1-{param})}} 1 {{vdd*(1-{param})}})
+DRIVER = """v{pin}_in {pin}_in vss pwl(0 {{supply*(1-{param})}} 1 {{supply*(1-{param})}})
 x{pin}_p {pin} {pin}_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 x{pin}_n {pin} {pin}_in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 """
@@ -91,8 +91,9 @@ class Runner:
         return measure.read_table(self.folder / name, columns)
 
 
-def code_params(cool, code):
-    params = {"cool": cool}
+def code_params(cool, code, supply="{vdd}"):
+    # Run from the corner's supply unless a bench names another
+    params = {"supply": supply, "cool": cool}
     params.update({f"bit{bit}": (code >> bit) & 1 for bit in range(5)})
     return params
 

@@ -48,7 +48,7 @@ ROWS = [
     ("logbir", "reserve_cooled", "Slope reserve beyond the target at codes 0 and 31, cooled centre", {}),
     ("logbir", "reserve_ambient", "Slope reserve beyond the target at codes 0 and 31, ambient centre", {}),
     ("logbir", "slope_mismatch", "Untrimmed slope at code 16 within 38 to 42 C, sigma of 40 mismatch samples", {}),
-    ("logbir", "model_agreement", "Model against transistors, largest Vref difference over each range", {"model": True}),
+    ("logbir", "model_agreement", "Model against transistors, largest Vref difference over each range at codes 0, 16, 31 and the trimmed code, at 1.62, 1.8 and 1.98 V", {"model": True}),
 ]
 
 # Rows that the run judges but the datasheet leaves to the design documents

@@ -3,8 +3,10 @@
 
 // Vref = VD2(T) + Vov1 - Vov2, where the output pair M1/M2 shares one source, so that in strong
 // inversion Vov1 - Vov2 = Vov2 (sqrt(r W2/W1) - 1) with r = I1/I2. Every term below is one
-// block of the circuit, and its parameters come from that block's own simulation at the corner
-// (bench/model.py), never from the whole circuit's output.
+// block of the circuit, and its parameters come from that block's own simulations at the corner
+// and at the supply's ends (bench/model.py), never from the whole circuit's output. The supply
+// enters where the blocks carry it: D2's voltage, I_T, the drains of M3 and the trim units against
+// M4's, and the drain of M1 and the output tail against M2's.
 module logbir_model #(
     parameter string PARAMETERS = "model_parameters.txt",
     parameter int SEED = 1,
@@ -39,18 +41,26 @@ module logbir_model #(
     real ratio [0:COEFFICIENTS-1];
     real bias [0:COEFFICIENTS-1];
     real bias_supply;
+    real bias_drain [0:COEFFICIENTS-1];
+    real bias_drain_square [0:COEFFICIENTS-1];
     real pair_slope [0:COEFFICIENTS-1];
     real pair_current [0:COEFFICIENTS-1];
     real trim_strength [0:COEFFICIENTS-1];
+    real pair_supply [0:COEFFICIENTS-1];
+    real trim_supply [0:COEFFICIENTS-1];
     real width [0:4];
     real mirror [0:1][0:COEFFICIENTS-1];
+    real mirror_level [0:1][0:COEFFICIENTS-1];
     real offset [0:1][0:COEFFICIENTS-1];
     real square [0:1][0:COEFFICIENTS-1];
     real mobility [0:1][0:COEFFICIENTS-1];
     real moderate [0:1][0:COEFFICIENTS-1];
+    real drain [0:1][0:COEFFICIENTS-1];
+    real drain_square [0:1];
     real tail [0:1][0:COEFFICIENTS-1];
     real tail_slope [0:1][0:COEFFICIENTS-1];
     real tail_root [0:1][0:COEFFICIENTS-1];
+    real tail_supply [0:1][0:COEFFICIENTS-1];
     real settle [0:1];
     real range_step;
     real noise_density [0:1];
@@ -81,12 +91,18 @@ module logbir_model #(
             else if (name == "ratio") ratio[index] = value;
             else if (name == "bias") bias[index] = value;
             else if (name == "bias_supply") bias_supply = value;
+            else if (name == "bias_drain") bias_drain[index] = value;
+            else if (name == "bias_drain_square") bias_drain_square[index] = value;
             else if (name == "pair_slope") pair_slope[index] = value;
             else if (name == "pair_current") pair_current[index] = value;
             else if (name == "trim_strength") trim_strength[index] = value;
+            else if (name == "pair_supply") pair_supply[index] = value;
+            else if (name == "trim_supply") trim_supply[index] = value;
             else if (name == "width") width[index] = value;
             else if (name == "mirror_ambient") mirror[0][index] = value;
             else if (name == "mirror_cooled") mirror[1][index] = value;
+            else if (name == "mirror_level_ambient") mirror_level[0][index] = value;
+            else if (name == "mirror_level_cooled") mirror_level[1][index] = value;
             else if (name == "offset_ambient") offset[0][index] = value;
             else if (name == "offset_cooled") offset[1][index] = value;
             else if (name == "square_ambient") square[0][index] = value;
@@ -95,12 +111,18 @@ module logbir_model #(
             else if (name == "mobility_cooled") mobility[1][index] = value;
             else if (name == "moderate_ambient") moderate[0][index] = value;
             else if (name == "moderate_cooled") moderate[1][index] = value;
+            else if (name == "drain_ambient") drain[0][index] = value;
+            else if (name == "drain_cooled") drain[1][index] = value;
+            else if (name == "drain_square_ambient") drain_square[0] = value;
+            else if (name == "drain_square_cooled") drain_square[1] = value;
             else if (name == "tail_ambient") tail[0][index] = value;
             else if (name == "tail_cooled") tail[1][index] = value;
             else if (name == "tail_slope_ambient") tail_slope[0][index] = value;
             else if (name == "tail_slope_cooled") tail_slope[1][index] = value;
             else if (name == "tail_root_ambient") tail_root[0][index] = value;
             else if (name == "tail_root_cooled") tail_root[1][index] = value;
+            else if (name == "tail_supply_ambient") tail_supply[0][index] = value;
+            else if (name == "tail_supply_cooled") tail_supply[1][index] = value;
             else if (name == "settle") settle[index] = value;
             else if (name == "range_step") range_step = value;
             else if (name == "noise") noise_density[index] = value;
@@ -109,7 +131,7 @@ module logbir_model #(
         $fclose(file);
 
         // Count what the equations need
-        expected = 1 + 3 + 1 + 6 * COEFFICIENTS + 1 + 5 + 2 * 8 * COEFFICIENTS + 2 + 1 + 2;
+        expected = 1 + 3 + 1 + 10 * COEFFICIENTS + 1 + 5 + 2 * 11 * COEFFICIENTS + 2 + 2 + 1 + 2;
         if (loaded != expected)
             $fatal(1, "logbir_model: %s holds %0d values, the model needs %0d", path, loaded, expected);
     endtask
@@ -143,13 +165,6 @@ module logbir_model #(
         return thermal_voltage(celsius) * cubic(ratio[0], ratio[1], ratio[2], ratio[3], scaled(celsius));
     endfunction
 
-    // Input tail current, the bias law
-    function automatic real bias_current(input real celsius, input real supply);
-        real x;
-        x = $ln((celsius + ZERO_CELSIUS) / REFERENCE_KELVIN);
-        return $exp(cubic(bias[0], bias[1], bias[2], bias[3], x)) * (1.0 + bias_supply * (supply - corner_vdd));
-    endfunction
-
     // EKV interpolation between weak and strong inversion, and its inverse
     function automatic real inversion(input real v);
         real half;
@@ -161,48 +176,63 @@ module logbir_model #(
         return 2.0 * $ln($exp($sqrt(level)) - 1.0);
     endfunction
 
-    // M3/M4 current split r = I3/I4 in weak to moderate inversion, with M4 = W4 + strength x trim units
-    function automatic real pair_ratio(input real celsius, input real supply, input int code);
-        real t, slope, specific, strength, width4, total, split, level4, v4;
+    // M4's current I4 = I_T / (1 + r), with the M3/M4 split r = I3/I4 in weak to moderate
+    // inversion and M4 = W4 + strength x trim units. I_T follows the bias law and the input tail's
+    // drain cs34, which sits UT v4 below M4's pinch-off voltage, so r and I_T are solved together.
+    function automatic real input_pair(input real celsius, input real supply, input int code);
+        real t, ut, delta, slope, specific, width3, width4, bias_current, split, total, level4, v4;
         t = scaled(celsius);
+        ut = thermal_voltage(celsius);
+        delta = supply - corner_vdd;
         slope = cubic(pair_slope[0], pair_slope[1], pair_slope[2], pair_slope[3], t);
         specific = $exp(cubic(pair_current[0], pair_current[1], pair_current[2], pair_current[3], t));
-        strength = cubic(trim_strength[0], trim_strength[1], trim_strength[2], trim_strength[3], t);
-        width4 = width[1] + strength * width[2] * (31 - code);
-        total = bias_current(celsius, supply);
-        split = width[0] / width4;
-        // Solve for r, since M4's inversion level depends on I4 = I_T / (1 + r)
+        width3 = width[0] * (1.0 + cubic(pair_supply[0], pair_supply[1], pair_supply[2], pair_supply[3], t) * delta);
+        width4 = width[1] + cubic(trim_strength[0], trim_strength[1], trim_strength[2], trim_strength[3], t)
+                            * (1.0 + cubic(trim_supply[0], trim_supply[1], trim_supply[2], trim_supply[3], t) * delta)
+                            * width[2] * (31 - code);
+        bias_current = $exp(cubic(bias[0], bias[1], bias[2], bias[3], $ln((celsius + ZERO_CELSIUS) / REFERENCE_KELVIN))
+                            + bias_supply * delta);
+        split = width3 / width4;
+        total = bias_current;
         for (int iteration = 0; iteration < 60; iteration++) begin
             level4 = total / (1.0 + split) / (specific * width4);
             v4 = pinch(level4);
-            split = width[0] * inversion(v4 + (diode_difference(celsius) + pair_offset) / (slope * thermal_voltage(celsius)))
-                    / (width4 * level4);
+            split = width3 * inversion(v4 + (diode_difference(celsius) + pair_offset) / (slope * ut)) / (width4 * level4);
+            total = bias_current * $exp(cubic(bias_drain[0], bias_drain[1], bias_drain[2], bias_drain[3], t) * ut * v4
+                                        + cubic(bias_drain_square[0], bias_drain_square[1], bias_drain_square[2],
+                                                bias_drain_square[3], t) * ut * v4 * ut * v4);
         end
-        return split;
+        return total / (1.0 + split);
     endfunction
 
-    // Output pair M1/M2 with the G mirror setting I2 = G I4 and the output tail the sum
+    // Output pair M1/M2 with the G mirror setting I2 = G I4, G moving with I4, and the output tail
+    // the sum
     function automatic real output_difference(input real celsius, input real supply, input logic range_cool,
                                               input int code);
-        real t, split, total, second, first, density1, density2, tail_current;
+        real t, delta, current4, gain, second, first, density1, density2, tail_current;
         int k;
         k = range_cool ? 1 : 0;
         t = scaled(celsius);
-        split = pair_ratio(celsius, supply, code);
-        total = bias_current(celsius, supply);
-        second = cubic(mirror[k][0], mirror[k][1], mirror[k][2], mirror[k][3], t) * total / (1.0 + split);
+        delta = supply - corner_vdd;
+        current4 = input_pair(celsius, supply, code);
+        gain = cubic(mirror[k][0], mirror[k][1], mirror[k][2], mirror[k][3], t)
+               + cubic(mirror_level[k][0], mirror_level[k][1], mirror_level[k][2], mirror_level[k][3], t)
+                 * $ln(MICRO * current4);
+        second = gain * current4;
         density2 = MICRO * second / width[4];
-        tail_current = (cubic(tail[k][0], tail[k][1], tail[k][2], tail[k][3], t)
-                        + cubic(tail_slope[k][0], tail_slope[k][1], tail_slope[k][2], tail_slope[k][3], t) * $ln(density2)
-                        + cubic(tail_root[k][0], tail_root[k][1], tail_root[k][2], tail_root[k][3], t) * $sqrt(density2))
-                       * (1.0 + bias_supply * (supply - corner_vdd));
+        tail_current = cubic(tail[k][0], tail[k][1], tail[k][2], tail[k][3], t)
+                       + cubic(tail_slope[k][0], tail_slope[k][1], tail_slope[k][2], tail_slope[k][3], t) * $ln(density2)
+                       + cubic(tail_root[k][0], tail_root[k][1], tail_root[k][2], tail_root[k][3], t) * $sqrt(density2)
+                       + cubic(tail_supply[k][0], tail_supply[k][1], tail_supply[k][2], tail_supply[k][3], t) * delta;
         first = tail_current - second;
         density1 = MICRO * first / width[3];
-        // Square law, mobility reduction and the moderate-inversion tail of M1 against M2
+        // Square law, mobility reduction and the moderate-inversion tail of M1 against M2, and M1's
+        // drain on the supply
         return cubic(offset[k][0], offset[k][1], offset[k][2], offset[k][3], t)
                + cubic(square[k][0], square[k][1], square[k][2], square[k][3], t) * ($sqrt(density1) - $sqrt(density2))
                + cubic(mobility[k][0], mobility[k][1], mobility[k][2], mobility[k][3], t) * (density1 - density2)
-               + cubic(moderate[k][0], moderate[k][1], moderate[k][2], moderate[k][3], t) * $ln(density1 / density2);
+               + cubic(moderate[k][0], moderate[k][1], moderate[k][2], moderate[k][3], t) * $ln(density1 / density2)
+               + cubic(drain[k][0], drain[k][1], drain[k][2], drain[k][3], t) * delta + drain_square[k] * delta * delta;
     endfunction
 
     // Settled Vref

@@ -3,16 +3,21 @@
 
 // Self-checking: power-up and range-change timing, settled values against the static equation,
 // finite outputs and the noise variance. It also runs the trim procedure on the model and writes
-// each range's sweep at code 16 and at the trimmed code for bench/model.py. Name the parameter
-// file with +logbir_parameters=FILE and the output with +logbir_sweeps=FILE.
+// each range's sweeps at codes 0, 16 and 31 and at the trimmed code, at 1.62, 1.8 and 1.98 V and
+// the corner's own supply, for bench/model.py. Name the parameter file with
+// +logbir_parameters=FILE and the output with +logbir_sweeps=FILE.
 module logbir_model_tb;
     localparam int NOISE_SAMPLES = 10000;
     localparam real HALF_WINDOW = 2.0;
     localparam real SWEEP_STEP = 5.0;
     localparam real BAND = 1e-3;
     localparam real STATIC_AGREEMENT = 1e-6;
+    localparam int SUPPLIES = 3;
+    localparam int CODES = 3;
 
     real temperature, vdd;
+    real supply_list [0:SUPPLIES-1] = '{1.62, 1.8, 1.98};
+    int code_list [0:CODES-1] = '{0, 16, 31};
     logic cool;
     logic [4:0] trim;
     real vref, noisy_vref;
@@ -72,23 +77,31 @@ module logbir_model_tb;
         return code;
     endfunction
 
-    // Sweep one range at one code
-    task automatic sweep(input logic range_cool, input int code, input string label);
+    // Sweep one range at one code and supply
+    task automatic sweep(input logic range_cool, input int code, input real supply, input string label);
         real low, high, value;
         low = range_cool ? -40.0 : 0.0;
         high = range_cool ? 0.0 : 85.0;
         cool = range_cool;
         trim = code;
+        vdd = supply;
         #(100_000.0);
         for (real celsius = low; celsius <= high + 1e-9; celsius += SWEEP_STEP) begin
             temperature = celsius;
             sample(value);
-            $fdisplay(output_file, "sweep %s %0d %0d %.4f %.9f", label, range_cool, code, celsius, value);
+            $fdisplay(output_file, "sweep %s %0d %0d %.4f %.4f %.9f", label, range_cool, code, supply, celsius, value);
         end
+    endtask
+
+    // Sweep one range at every comparison code and the trimmed one, at one supply
+    task automatic sweep_codes(input logic range_cool, input int trimmed, input real supply);
+        for (int index = 0; index < CODES; index++) sweep(range_cool, code_list[index], supply, "fixed");
+        sweep(range_cool, trimmed, supply, "trimmed");
     endtask
 
     real powered_at, start, final_value, sum, sum_square, expected, step, corner, spectral, deviation;
     int code;
+    logic own_supply;
     string output_path;
 
     initial begin
@@ -151,14 +164,19 @@ module logbir_model_tb;
         $display("model bench: noise %.3f uV rms against %.3f uV rms designed", deviation * 1e6, $sqrt(expected) * 1e6);
         check(deviation > 0.8 * $sqrt(expected) && deviation < 1.25 * $sqrt(expected), "noise variance as designed");
 
-        // Trim each range with the procedure and sweep it at code 16 and at the trimmed code
+        // Trim each range with the procedure at the corner's supply, then sweep it at each supply
         for (int range_index = 0; range_index < 2; range_index++) begin
+            vdd = dut.corner_vdd;
             code = trim_procedure(range_index[0]);
             check(code >= 0 && code <= 31, "trimmed code within 0 to 31");
             $display("model bench: %s range trims to code %0d", range_index ? "cooled" : "ambient", code);
             $fdisplay(output_file, "code %0d %0d", range_index, code);
-            sweep(range_index[0], 16, "mid");
-            sweep(range_index[0], code, "trimmed");
+            own_supply = 1'b0;
+            for (int index = 0; index < SUPPLIES; index++) begin
+                sweep_codes(range_index[0], code, supply_list[index]);
+                if (supply_list[index] - dut.corner_vdd < 1e-4 && dut.corner_vdd - supply_list[index] < 1e-4) own_supply = 1'b1;
+            end
+            if (!own_supply) sweep_codes(range_index[0], code, dut.corner_vdd);
         end
 
         $fdisplay(output_file, "checks %0d", checks);

@@ -117,7 +117,7 @@ def test_stretch_limits_sit_beside_the_binding_ones(run, tmp_path, capsys):
 def test_model_row_and_pending_row(run, tmp_path, capsys):
     status, text, error = generate(run, tmp_path, capsys)
     assert status == 0, error
-    model = row(text, "Model against transistors, largest Vref difference over each range")
+    model = row(text, "Model against transistors, largest Vref difference over each range at codes 0, 16, 31 and the trimmed code, at 1.62, 1.8 and 1.98 V")
     assert model[1:] == ["at most 0.5", "0.3125", "mV", "slow_cold", "0.0625 to 0.3125 (4 cases)", "model", "met"]
     reserve = row(text, "Slope reserve beyond the target at codes 0 and 31, cooled centre")
     assert reserve[2] == "6.36"
@@ -136,7 +136,7 @@ def test_unmeasured_row_takes_its_limit_from_the_configuration(run, tmp_path, ca
     edit(run, "logbir", unmeasured)
     status, text, error = generate(run, tmp_path, capsys)
     assert status == 0, error
-    model = row(text, "Model against transistors, largest Vref difference over each range")
+    model = row(text, "Model against transistors, largest Vref difference over each range at codes 0, 16, 31 and the trimmed code, at 1.62, 1.8 and 1.98 V")
     assert model[1:4] == ["at most 0.5", "not measured", "mV"]
     assert model[-1] == "pending"
     assert "- ``model_agreement``: the model's bench is not built yet" in text

@@ -19,6 +19,7 @@ import trim  # noqa: E402
 def test_code_sets_pins_msb_first(code, bits):
     params = trim.code_params(1, code)
     assert params.pop("cool") == 1
+    assert params.pop("supply") == "{vdd}"
     assert params == bits
 
 
@@ -37,10 +38,16 @@ def run_folder(tmp_path, monkeypatch):
 def test_deck_drives_every_pin_from_its_bit(run_folder):
     header, netlist = run_folder
     deck = trim.Runner().deck("probe", trim.code_params(0, 16), "op")
-    assert "vtrim4_in trim4_in vss pwl(0 {vdd*(1-bit4)} 1 {vdd*(1-bit4)})" in deck
-    assert "vcool_in cool_in vss pwl(0 {vdd*(1-cool)} 1 {vdd*(1-cool)})" in deck
-    assert ".param cool=0 bit0=0 bit1=0 bit2=0 bit3=0 bit4=1" in deck
+    assert "vtrim4_in trim4_in vss pwl(0 {supply*(1-bit4)} 1 {supply*(1-bit4)})" in deck
+    assert "vcool_in cool_in vss pwl(0 {supply*(1-cool)} 1 {supply*(1-cool)})" in deck
+    assert "vsupply vdd 0 dc {supply} pwl(0 0 10u {supply})" in deck
+    assert ".param supply={vdd} cool=0 bit0=0 bit1=0 bit2=0 bit3=0 bit4=1" in deck
     assert f".include {header}" in deck and f".include {netlist}" in deck
+
+
+def test_deck_runs_from_a_named_supply(run_folder):
+    deck = trim.Runner().deck("probe", trim.code_params(1, 31, 1.98), "op")
+    assert ".param supply=1.98 cool=1 bit0=1 bit1=1 bit2=1 bit3=1 bit4=1" in deck
 
 
 def test_missing_environment_fails(monkeypatch, capsys):
