@@ -120,8 +120,9 @@ inverters of standard-cell size, and the untrimmed rows run at code 16.
      - 85 C
      - low
 
-The trim and model benches sweep temperature themselves at the corner's
-process and supply, so their rows cover the whole range at every corner.
+The trim bench sweeps temperature itself at the corner's process and supply,
+and the model bench at the corner's process and at 1.62, 1.8 and 1.98 V, so
+their rows cover the whole range at every corner.
 
 .. include:: characteristics.rst
 
@@ -306,11 +307,13 @@ Model
 against temperature, supply, range and code, with noise, the power-up
 settling time and the range settling time. It evaluates the equation above
 block by block: the diode law of D2, the logarithm of the diodes' current
-density ratio, the bias current's temperature law, the input pair's split in
-weak to moderate inversion with the trim units, the G mirror's ratio in each
-range, the output tail and the output pair's square law with its mobility and
-moderate-inversion terms. It solves the equations again only when an input
-moves.
+density ratio, the bias current's law over temperature, supply and the input
+tail's drain voltage, the input pair's split in weak to moderate inversion
+with the trim units and the drains of M3 and the trim units on the supply,
+the G mirror's ratio in each range against M4's current, the output tail, and
+the output pair's square law with its mobility and moderate-inversion terms
+and M1's drain on the supply. It solves the equations again only when an
+input moves.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -387,14 +390,16 @@ simulations, each biased by the real bias and start-up, never from the whole
 circuit's output. It simulates:
 
 - the diodes and the input pair at codes 0, 1, 2, 4, 8, 16 and 31 from -40 to
-  85 C in 5 C steps, and at code 16 with the supply 90 mV higher, which give
-  the diode law, the current density ratio, the bias current's law and its
-  supply coefficient, and the pair's slope factor, specific current and trim
-  unit strength;
-- the G mirror in both ranges, with its output held at the diode node's
-  voltage as the error amplifier holds it;
+  85 C in 5 C steps, at 1.62, 1.8 and 1.98 V, which give the diode law and
+  its supply slope, the current density ratio, the bias current's law, and
+  the pair's slope factor, specific current, trim unit strength and supply
+  terms;
+- the G mirror in both ranges at codes 0, 16 and 31 and the three supplies,
+  with its output held at the diode node's voltage as the error amplifier
+  holds it;
 - the output pair and its tail in both ranges at eight current ratios that
-  span codes 0 to 31;
+  span codes 0 to 31 at the corner's supply, and at three of them at each
+  other supply;
 - the start-up and range-step benches, for the two settling times and the
   range step;
 - a noise analysis of the whole circuit at code 16 in the ambient range, to
@@ -405,9 +410,10 @@ bound. The bench writes the parameters to ``model_parameters.txt`` in its run
 folder (``build/signoff/logbir/spec/model/CORNER/`` after a sign-off run),
 one ``name index value`` line each. It then runs the model's testbench, holds
 the model to its own equations and its noise to the transistors' density,
-runs the trim procedure on the model, and compares the model with the whole
-circuit over each range at code 16 and at the trimmed code. The largest
-difference is the model row of the characteristics table.
+runs the trim procedure on the model at the corner's supply, and compares
+the model with the whole circuit over each range at codes 0, 16 and 31 and
+the trimmed code, at 1.62, 1.8 and 1.98 V and the corner's own supply. The
+largest difference is the model row of the characteristics table.
 
 To derive the parameters at one corner while you work, run
 ``make sim BENCH=model CORNER=tt``, which writes them under

@@ -568,13 +568,30 @@ Correlated die offsets
   take the two offsets' covariance from the samples' own covariance (the
   offsets correlate at -0.93, ``model/record.md``).
 
-Trimmed codes one apart
-  Without mismatch the model's trim procedure picks cooled 5 and ambient 6 at
-  slow_cold and ambient 9 at slow_hot, where the ``trim`` bench on the
-  transistors picks 4, 7 and 10 (``make records`` and ``make plots`` runs of
-  2026-12-24). The model agrees within 0.27 mV there, which over a 4 K
-  window can move the centre slope by a few uV/K, and a code is 6 to 10 uV/K,
-  so a slope near the middle between two codes can go either way.
+Supply and code paths
+  Compared at the supply's ends and at codes 0 and 31, the model missed the
+  transistors by up to 2.81 mV (slow_hot parameters at 1.98 V, ambient range,
+  code 0, 75 C), and by up to 0.58 mV at the corner's own supply at code 31
+  and 85 C. Its bench had compared it only at the corner's own supply, at
+  code 16 and the trimmed code. Block sweeps at 1.62, 1.8 and 1.98 V found
+  the paths. In weak inversion the L 16 pair units gain 13 to 21%/V of drain
+  voltage (a scratch DC run at tt gives 21%/V at W 2.37 and 15%/V at W 8.75
+  at 0.6 V, 13%/V at W 8.75 at 1.5 V). M3's drain sits on the supply and M4's
+  at ``d4``, so the split falls by 1.5 to 5.0%/V of supply, most at code 0,
+  where the narrow trim units carry the largest share of M4. M1's drain moves
+  the output pair's difference by 0.3 to 0.7 mV/V. At the corner's own supply
+  the model had taken I_T and G at code 16, but I_T moves by up to 0.11% with
+  the code at 85 C at slow_hot, because the input tail's drain ``cs34``
+  follows M4's gate-source voltage, and G moves by 0.07% with M4's current.
+  The blocks now run at the three supplies, the G mirror at codes 0, 16 and
+  31, and the model carries each path as a term of its block. The model
+  bench compares it at codes 0, 16 and 31 and the trimmed code at the three
+  supplies, and gives 0.102 to 0.119 mV at the four corners (``signoff sim
+  signoff/logbir.toml model`` at the four corners on commit d2585d7). The
+  same parameters meet scratch circuit sweeps at codes 5, 7 and 24 and at
+  1.7 and 1.9 V within 0.1 mV. Without mismatch the model's trim procedure
+  now picks the codes of the ``trim`` bench at slow_cold and slow_hot, where
+  it had picked one code off.
 
 Model bench hang
   The model bench waited two update steps of 20 us less than the power-up

@@ -10,7 +10,8 @@ plan, or changes it. Rows 31 and 32 come from a review of the landed design on
 cases that no bench named. Row 33 comes from a review of the chosen fix for
 row 31, which read its netlist and ran its benches at the corners and the
 crossings before it went into the design. Row 34 comes from runs made while
-the fix for the rejection floor was tried. Each finding below gives the failing case, its severity, the fix in the
+the fix for the rejection floor was tried. Row 35 comes from a check of the
+model away from the corner's own supply and codes. Each finding below gives the failing case, its severity, the fix in the
 design, and the bench or run that shows the fix. The figures quoted as fixes
 come from the runs named in the last column.
 
@@ -287,8 +288,8 @@ come from the runs named in the last column.
        2.5 to 4 mV, and the trim units do not scale with width.
      - The model keeps that equation's terms and adds an EKV interpolation
        for the M3/M4 split with the trim units' own strength, and mobility
-       and moderate-inversion terms for M1/M2. Supply enters through the
-       bias current and D2's voltage. Every term is fitted to its own block
+       and moderate-inversion terms for M1/M2. Supply enters through each
+       block that carries it (row 35). Every term is fitted to its own block
        at the corner, none to the whole circuit's output.
      - project row ``diode_ratio`` and locked row ``model_agreement``
    * - 31
@@ -356,3 +357,10 @@ come from the runs named in the last column.
        stays met at its own 40 samples. The finding is on the pending list.
      - ``signoff sim signoff/logbir.toml slope_mismatch --corner tt
        --samples 160`` on this design and on the diode build
+   * - 35
+     - serious
+     - The model missed by 2.81 mV at the supply's ends and 0.58 mV at code
+       31, where no bench compared it.
+     - Blocks run at three supplies. The model adds the pair and tail drains
+       and G against I4.
+     - ``model``

@@ -31,7 +31,7 @@ where r = I3/I4 is set by the diode voltage difference and by W3/W4. The trim co
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 5c4a04b on 2026-12-25 (signoff 1.6c), with an empty HOME, in 9.7 minutes. The tables are copied row for row from that run's `build/signoff/logbir/spec/table.md` and `build/signoff/logbir_core/spec/table.md`. In every row the core is drawn and extracted (capacitance only). The bias, start-up, amplifier and pin buffers stay schematic, which is why the status reads "on the schematic". Both configurations ended SIGNOFF PASS. The stretch row for supply rejection (50 dB at 1 kHz) is missed at 49.93 dB at tt and gates nothing, and it stands on the pending list with the attempts at it, which the design notes record. All three planted faults of the main configuration were caught, in 53 s, and the drawn core's fault in 5 s. The drawn core's DRC is clean in both of the kit's decks and its LVS matches. The core is 254.2 um by 237.89 um (60,412 um2). The model row compares the real-number model with the same transistors. The datasheet's characteristics table is generated from the same run.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 5c4a04b on 2026-12-25 (signoff 1.6c), with an empty HOME, in 9.7 minutes. The tables are copied row for row from that run's `build/signoff/logbir/spec/table.md` and `build/signoff/logbir_core/spec/table.md`. In every row the core is drawn and extracted (capacitance only). The bias, start-up, amplifier and pin buffers stay schematic, which is why the status reads "on the schematic". Both configurations ended SIGNOFF PASS. The stretch row for supply rejection (50 dB at 1 kHz) is missed at 49.93 dB at tt and gates nothing, and it stands on the pending list with the attempts at it, which the design notes record. All three planted faults of the main configuration were caught, in 53 s, and the drawn core's fault in 5 s. The drawn core's DRC is clean in both of the kit's decks and its LVS matches. The core is 254.2 um by 237.89 um (60,412 um2). The model row compares the real-number model with the same transistors in both ranges at codes 0, 16 and 31 and the trimmed code, at 1.62, 1.8 and 1.98 V. The datasheet's characteristics table is generated from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
