@@ -175,9 +175,24 @@ code. For each range:
    c alone when c is 31.
 
 Each range thus takes six slope measurements, twelve readings of Vref, and a
-die takes 24. After every code change, wait at least 10 us before you
-measure, because Vref dips for a few microseconds after a code change (Design
-review, row 22).
+die takes 24. Each reading must resolve Vref to about 14 uV, half of bit 0's
+step over the 4 K. Vref's flicker noise below 10 Hz is larger than that, so
+average the slope over several pairs of readings. A noise analysis at code 16
+gives 34 to 46 uV rms from 0.1 to 10 Hz at the four corners in both ranges,
+and 45 to 61 uV rms from 1 mHz to 10 Hz.
+
+After every code change, wait at least 30 us before you measure. After the
+largest code changes, 31 to 0 and 0 to 31, Vref comes within 14 uV of its
+final value at most 21 us after the pin edge, at slow_cold in the ambient
+range for 31 to 0, and every case is within 0.2 uV at 30 us. A wait of 10 us
+is too short, because Vref can still be 1.5 mV from its final value then.
+
+Both sets of figures come from scratch runs on commit 1673cbf with the core
+drawn and extracted, at the four corners' process and supply, with 2 pF on
+Vref. The noise runs are the noise bench's deck with its sweep moved to
+1 mHz to 10 Hz. The transients drive the pins through kit inverters of
+standard-cell size with 1 ns edges and change the code at 38 C in the ambient
+range and at -22 C in the cooled range.
 
 The trim bench of the sign-off picks its codes by this procedure at every
 corner, and the
@@ -215,11 +230,13 @@ Code changes
   the ambient centre in the table. Because the trimmed term is proportional to absolute
   temperature, a code step also moves Vref, by about the slope step times the
   absolute temperature. Clearing trim4 turns on 16 trim units and pulls
-  charge from VD2, so Vref dips for a few microseconds after a code change.
-  The codes are static pins, so in normal use this happens only while you
-  trim. An on-chip trim search must keep the same wait after each code change
-  as the trim procedure. No run of the sign-off measures the size of the dip
-  or the step in Vref per code.
+  charge from VD2, so Vref swings away from its new value and settles for
+  about 20 us after a code change. The codes are static pins, so in normal
+  use this happens only while you trim. An on-chip trim search must keep the
+  same wait of 30 us after each code change as the trim procedure. No run of
+  the sign-off measures the settling after a code change or the step in Vref
+  per code, and the model's ``valid`` flag returns after the range settling
+  time, which is shorter than this wait.
 
 Supply and noise
   The table gives the supply current at typical, the rejection of supply

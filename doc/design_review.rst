@@ -201,12 +201,13 @@ come from the runs named in the last column.
    * - 22
      - minor
      - Clearing bit 4 turns on 16 units and pulls charge out of ``vd2``, so
-       Vref dips for a few microseconds after a code change.
-     - None needed for static pins. An on-chip trim search must wait at least
-       10 us after each code change.
-     - the model holds ``valid`` low for the range-step settling time after
-       a code change; it does not model the dip itself, and no bench
-       measures it
+       Vref settles for about 20 us after a code change.
+     - None needed for static pins. The trim procedure and an on-chip trim
+       search must wait at least 30 us after each code change. A wait of
+       10 us is too short.
+     - scratch transients of codes 31 to 0 and 0 to 31 at the four corners
+       (datasheet, Trim procedure); no sign-off bench measures it, and the
+       model does not model it
    * - 23
      - minor
      - ``xgate_source_cascode`` had 66 mV across it at slow_cold.
