@@ -3,7 +3,6 @@
 import contextlib
 import io
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
