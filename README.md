@@ -31,7 +31,7 @@ where r = I3/I4 is set by the diode voltage difference and by W3/W4. The trim co
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 5c4a04b on 2026-12-25 (signoff 1.6c), with an empty HOME, in 9.7 minutes. The tables are copied row for row from that run's `build/signoff/logbir/spec/table.md` and `build/signoff/logbir_core/spec/table.md`. In every row the core is drawn and extracted (capacitance only). The bias, start-up, amplifier and pin buffers stay schematic, which is why the status reads "on the schematic". Both configurations ended SIGNOFF PASS. The stretch row for supply rejection (50 dB at 1 kHz) is missed at 49.93 dB at tt and gates nothing, and it stands on the pending list with the attempts at it, which the design notes record. All three planted faults of the main configuration were caught, in 53 s, and the drawn core's fault in 5 s. The drawn core's DRC is clean in both of the kit's decks and its LVS matches. The core is 254.2 um by 237.89 um (60,412 um2). The model row compares the real-number model with the same transistors in both ranges at codes 0, 16 and 31 and the trimmed code, at 1.62, 1.8 and 1.98 V. The datasheet's characteristics table is generated from the same run.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit dabe12d on 2026-12-25 (signoff 1.6c), with an empty HOME, in 25.1 minutes while `make records` ran beside it. The tables are copied row for row from that run's `build/signoff/logbir/spec/table.md` and `build/signoff/logbir_core/spec/table.md`. In every row the core is drawn and extracted (capacitance only). The bias, start-up, amplifier and pin buffers stay schematic, which is why the status reads "on the schematic". Both configurations ended SIGNOFF PASS. The stretch row for supply rejection (50 dB at 1 kHz) is missed at 49.93 dB at tt and gates nothing, and it stands on the pending list with the attempts at it, which the design notes record. All three planted faults of the main configuration were caught, in 107 s, and the drawn core's fault in 7 s. The drawn core's DRC is clean in both of the kit's decks and its LVS matches. The core is 254.2 um by 237.89 um (60,412 um2). The model row compares the real-number model with the same transistors in both ranges at codes 0, 16 and 31 and the trimmed code, at 1.62, 1.8 and 1.98 V. The datasheet's characteristics table is generated from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ Every figure below comes from the sign-off run that `.ci/run` made on a clean cl
 | psrr | at least 40 | 49.93 | dB | tt cool=0 | 49.93 | 55.28 | met on the schematic |
 | psrr_stretch | at least 50 | 49.93 | dB | tt cool=0 | 49.93 | 55.28 | missed on the schematic (stretch) |
 | output noise integrated from 10 Hz to 10 kHz by .noise | at most 150 | 102.63 | uV rms | slow_hot cool=0 | 72.23 | 102.63 | met on the schematic |
-| largest \|Vref model - Vref transistors\| over each range's temperatures | at most 0.5 | 0.2638 | mV | slow_cold | 0.0957 | 0.2638 | met on the schematic |
+| largest \|Vref model - Vref transistors\| over each range's temperatures | at most 0.5 | 0.1188 | mV | fast_hot | 0.1024 | 0.1188 | met on the schematic |
 | largest excursion of Vref above its final value during the 10 us power-up | at most 100 | 58.38 | mV | fast_hot cool=0 | 0.11 | 58.38 | met on the schematic |
 | 1 when bias and Vref are established after a 100 us supply ramp | at least 1 | 1 |  | tt cool=0 | 1 | 1 | met on the schematic |
 | from the start of the 100 us supply ramp to within 0.1% of the final Vref, so at most 50 us after the ramp ends | at most 150 | 112.98 | us | slow_cold cool=1 | 101.75 | 112.98 | met on the schematic |
