@@ -276,10 +276,10 @@ Plots
 ``make plots`` draws these plots. The transistor plots come from the ``make
 plots`` run of 2026-12-25 on commit edab83d, which ran ``signoff sim
 signoff/logbir.toml trim psrr noise startup`` at the four corners with the
-core drawn and extracted. That run's model plot failed because no ``make
-records`` run had left its parameters, so the plot of Vref against code is
-the older one, from the model in the ``make records`` run of 2026-12-24 that
-``model/record.md`` records.
+core drawn and extracted. The plot of Vref against code was drawn alone by
+the model plot of ``doc/plots.py``, from the parameter files of the ``make
+records`` run of 2026-12-25 on commit 1673cbf that ``model/record.md``
+records.
 
 .. figure:: logbir_trimmed_vref.png
    :width: 100%
@@ -440,15 +440,15 @@ Long records
 ~~~~~~~~~~~~
 
 ``make records`` uses the model for what is too long for the transistors,
-and ``model/record.md`` holds its run of 2026-12-24 with its commands,
+and ``model/record.md`` holds its run of 2026-12-25 with its commands,
 figures and misses. It takes each corner's parameters from the model bench,
 draws 1,000 dies whose two offsets carry the slope and Vref mismatch that the
 transistor mismatch runs measured at tt, trims each die in each range by the
 procedure above, and sweeps Vref at every code of both ranges. In that run
-every die meets the specification's 60 uV/K and 4 mV at every corner in both
-ranges. The project's 3.5 mV design box is missed in the ambient range by 1
-die at tt and 36 at fast_hot. In the cooled range 15 dies at slow_cold and 16
-at fast_hot trim to code 0 or 31, so their reserve is used up. The mismatch
+every die meets the specification's 60 uV/K and 4 mV and the project's
+3.5 mV design box at every corner in both ranges. In the cooled range 15 dies
+at slow_cold and 16 at fast_hot trim to code 0 or 31, so their reserve is
+used up. The mismatch
 there is two offsets and leaves the curvature alone, so read the box shares
 as optimistic.
 

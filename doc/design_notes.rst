@@ -558,12 +558,13 @@ Range switches leaking
   With ``cool`` high, the G mirror's ratio rises from 3.656 at -40 C to 3.763
   at 85 C at fast_hot (``signoff sim signoff/logbir.toml model``, 2026-12-24),
   because the range unit's off switches leak. The cooled range ends at 0 C,
-  where the rise is small, and the model takes G as a law of temperature.
+  where the rise is small, and the model takes G as a law of temperature and
+  of M4's current.
 
 Correlated die offsets
   The long records draw each die as two offsets, one at the input pair and
   one at Vref. An input-pair offset large enough for the measured slope sigma
-  moved Vref by 8.94 mV rms against 3.51 mV measured at tt. The 40 mismatch
+  moved Vref by 8.88 mV rms against 3.51 mV measured at tt. The 40 mismatch
   samples of the slope and Vref benches share their seeds, so the records
   take the two offsets' covariance from the samples' own covariance (the
   offsets correlate at -0.93, ``model/record.md``).
