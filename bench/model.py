@@ -425,6 +425,7 @@ class Parameters:
         # leak at the hot end.
         t = scaled(TEMPERATURES)
         powers = [t ** power for power in range(DEGREE + 1)]
+        self.mirror_mid = {}
         for cool, name in ((0, "ambient"), (1, "cooled")):
             ratios, designs = [], []
             for (supply, code, range_cool), table in sorted(tables.items()):
@@ -440,13 +441,11 @@ class Parameters:
             self.values[f"mirror_level_{name}"] = list(coefficients[DEGREE + 1:])
             worst = float(np.max(np.abs(design @ coefficients / ratios - 1)))
             own = np.abs(tables[(self.vdd, MID_CODE, cool)]["i(vx)"]) / tables[(self.vdd, MID_CODE, cool)]["i(vsense4)"]
+            self.mirror_mid[cool] = float(np.interp(27, TEMPERATURES, own))
             print(f"mirror: G {name} {own[0]:.5f} at {LOW:g} C, {own[-1]:.5f} at {HIGH:g} C at code {MID_CODE}, "
                   f"largest fit error {worst * 100:.4f} %", flush=True)
             if worst > MIRROR_FIT:
                 raise MeasureError(f"G mirror fit misses the block by {worst * 100:.4f} % in the {name} range")
-        self.mirror_mid = {cool: float(np.interp(27, TEMPERATURES, np.abs(tables[(self.vdd, MID_CODE, cool)]["i(vx)"])
-                                                 / tables[(self.vdd, MID_CODE, cool)]["i(vsense4)"]))
-                           for cool in (0, 1)}
 
     def output(self, tables):
         # Fit the pair's difference and the output tail's current over every temperature, current
