@@ -334,12 +334,17 @@ class Parameters:
         # Logarithm of the diodes' current density ratio
         self.values["ratio"], self.ln_ratio = diode_logarithm(table)
 
+    def width4(self, strength, trim_supply, delta, code):
+        # M4's fixed units and the trim units left on, whose drains move against the fixed units'
+        three, four, unit = self.widths["pair"]
+        return four + strength * (1 + trim_supply * delta) * unit * (31 - code)
+
     def pair_on_current(self, fitted, delta, code, difference, current4):
         # M3/M4 split from M4's own current, the form that the fits use. The supply terms move
         # M3 and the trim units against M4's fixed units, whose drains sit at other voltages.
-        three, four, unit = self.widths["pair"]
+        three = self.widths["pair"][0]
         slope, specific, strength, pair_supply, trim_supply = fitted
-        width4 = four + strength * (1 + trim_supply * delta) * unit * (31 - code)
+        width4 = self.width4(strength, trim_supply, delta, code)
         level4 = current4 / (np.exp(specific) * width4)
         return three * (1 + pair_supply * delta) * inversion(pinch(level4) + difference / slope) / (width4 * level4)
 
@@ -385,11 +390,10 @@ class Parameters:
         logarithm = np.log(kelvin_ratio(TEMPERATURES))
         ut = thermal_voltage(TEMPERATURES)
         laws = [cubic(self.values[name], t) for name in PAIR_KEYS]
-        three, four, unit = self.widths["pair"]
         designs, targets = [], []
         for (supply, code), table in sorted(split.items()):
             delta = supply - self.vdd
-            width4 = four + laws[2] * (1 + laws[4] * delta) * unit * (31 - code)
+            width4 = self.width4(laws[2], laws[4], delta, code)
             drain = ut * pinch(table["i(vsense4)"] / (np.exp(laws[1]) * width4))
             designs.append(np.vstack([logarithm ** power for power in range(DEGREE + 1)] + [np.full_like(t, delta)]
                                      + [t ** power * drain for power in range(DEGREE + 1)]
@@ -510,12 +514,11 @@ class Parameters:
         # I4 = I_T / (1 + r) and I_T on cs34
         t = scaled(celsius)
         delta = vdd - self.vdd
-        three, four, unit = self.values["width"][:3]
         ut = thermal_voltage(celsius)
         slope = cubic(self.values["pair_slope"], t)
         specific = np.exp(cubic(self.values["pair_current"], t))
-        width3 = three * (1 + cubic(self.values["pair_supply"], t) * delta)
-        width4 = four + cubic(self.values["trim_strength"], t) * (1 + cubic(self.values["trim_supply"], t) * delta) * unit * (31 - code)
+        width3 = self.widths["pair"][0] * (1 + cubic(self.values["pair_supply"], t) * delta)
+        width4 = self.width4(cubic(self.values["trim_strength"], t), cubic(self.values["trim_supply"], t), delta, code)
         difference = ut * cubic(self.values["ratio"], t)
         bias = np.exp(cubic(self.values["bias"], np.log(kelvin_ratio(celsius))) + self.values["bias_supply"][0] * delta)
         drain, drain_square = cubic(self.values["bias_drain"], t), cubic(self.values["bias_drain_square"], t)
